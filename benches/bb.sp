@@ -1,0 +1,44 @@
+* bb: baseband amplifier driven through the mixer at on-resistance
+.include ../cells/bias.spice
+.include ../cells/bb_amp.spice
+
+.param vdd=1.8
+* 500 ohm differential tank resistance, switch gates at VG plus the mean overdrive of a 0.54 V sine
+.param rtank=500 overdrive=0.34
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd ibias 10u
+xbias ibias nbias pbias vcm vg en vdd 0 bias
+
+* Source: the tank resistance from VCM, differential ac 1 V
+vacp srcp vcm dc 0 ac 0.5
+vacn srcn vcm dc 0 ac -0.5
+rtp srcp rfp {rtank/2}
+rtn srcn rfn {rtank/2}
+
+* Conducting switches of the quad, gates at VG plus the overdrive
+vgate gate vg dc {overdrive}
+xswp rfp gate ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+xswn rfn gate ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+* Off switches load the IF nodes with their junctions
+xoffp rfn vcm ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+xoffn rfp vcm ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+
+xdut ifp ifn bbp bbn pbias en vdd 0 bb_amp
+cbbp bbp 0 0.5p
+cbbn bbn 0 0.5p
+
+.control
+ac dec 40 100k 1g
+let gain = db(v(bbp) - v(bbn))
+let amp_gain = db((v(bbp) - v(bbn)) / (v(ifp) - v(ifn)))
+meas ac gain_1mhz_db find gain at=1meg
+meas ac gain_10mhz_db find gain at=10meg
+meas ac bb_gain_10mhz_db find amp_gain at=10meg
+let edge = gain_1mhz_db - 3
+meas ac bw_hz when gain=edge fall=1
+let bw_mhz = bw_hz / 1e6
+print bw_mhz
+.endc
+.end

@@ -1,0 +1,97 @@
+"""DSB noise figure estimate from the noise bench's transient and .noise runs."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+import measure
+
+BOLTZMANN = 1.380649e-23
+SOURCE_RESISTANCE = 50.0
+HARMONICS = (1, 3, 5)
+COPIES = range(1, 8)
+
+
+def logged(log, name):
+    found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise ValueError(f"run.log has no line '{name} = ...'")
+    return float(found[-1])
+
+
+def switch_resistance(folder, t, vgs, threshold, t_start, t_stop, f_lo):
+    # mean conductance over the conducting part of whole LO periods
+    table = measure.read_wrdata(folder / "switch_dc.txt")
+    gate = table[next(name for name in table if name != "i(vsw_drain)")]
+    conductance = -table["i(vsw_drain)"] / 10e-3
+    stop, count = measure.lo.whole_periods(t_start, t_stop, f_lo)
+    _, values = measure.uniform_window(t, vgs, t_start, stop, count * 200)
+    on = values > threshold
+    if not on.any():
+        raise ValueError("the switch never conducts in the window")
+    return 1 / np.mean(np.interp(values[on], gate, conductance))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    log = (folder / "run.log").read_text(errors="replace")
+    tone = logged(log, "tone_hz")
+    amplitude = logged(log, "source_amplitude")
+    w = measure.read_wrdata(folder / "noise_tran.txt")
+    t = w["time"]
+    start, stop = 60e-9, 160e-9
+
+    # duty, switch resistance and tank gain with the LO running
+    f_lo = measure.lo_frequency(t, w["v(xdut.lop)"], w["v(xdut.lon)"], start, stop)
+    threshold = measure.window_mean(t, w["v(xdut.vg)"] - w["v(xdut.vcm)"], start, stop)
+    vgs = w["v(xdut.xmixer.gp)"] - np.minimum(w["v(xdut.xp)"], w["v(xdut.ifp)"])
+    duty = measure.switch_duty(t, vgs, threshold, start, stop, f_lo)
+    # the folding formula holds for duty up to 0.5 only
+    folded_duty = min(duty, 0.5)
+    r_switch = 2 * switch_resistance(folder, t, vgs, threshold, start, stop, f_lo)
+    tank = w["v(xdut.xp)"] - w["v(xdut.xn)"]
+    periods = np.floor((stop - start) * tone)
+    tank_amplitude, _ = measure.fit_tone(t, tank, tone, start, periods=periods, extra=(f_lo,))
+    tank_gain = tank_amplitude / amplitude
+
+    # mixer load: the copy whose .ac tank gain matches the transient one
+    loads = np.array([logged(log, f"rmix_ohm{copy}") for copy in COPIES])
+    gains = np.array([logged(log, f"tank_gain{copy}") for copy in COPIES])
+    if not np.all(np.diff(gains) > 0):
+        raise ValueError("tank gain does not rise with the mixer load resistance")
+    if not gains[0] <= tank_gain <= gains[-1]:
+        raise ValueError(f"tank gain {tank_gain:.3f} lies outside the copies' {gains[0]:.3f} to {gains[-1]:.3f}")
+    load = np.exp(np.interp(tank_gain, gains, np.log(loads)))
+
+    # fold each copy's tank noise, then interpolate at the matched load
+    s_bb = logged(log, "bb_inoise") ** 2
+    figures = []
+    for copy in COPIES:
+        s_tank, s_source = {}, {}
+        for n in HARMONICS:
+            # swap the source's own noise at the corner for its noise at 290 K
+            total = logged(log, f"onoise_h{n}_c{copy}") ** 2
+            gain = logged(log, f"onoise_h{n}_c{copy}") / logged(log, f"inoise_h{n}_c{copy}")
+            s_source[n] = 4 * BOLTZMANN * 290 * SOURCE_RESISTANCE * gain**2
+            s_tank[n] = total + s_source[n] * (1 - temperature / 290)
+        figures.append(measure.dsb_noise_figure_db(folded_duty, s_tank, s_source[1], r_switch, temperature, s_bb))
+    nf = np.interp(np.log(load), np.log(loads), figures)
+
+    print(f"lo_ghz = {f_lo / 1e9:.6f}")
+    print(f"switch_duty = {duty:.4f}")
+    print(f"folded_duty = {folded_duty:.4f}")
+    print(f"switch_resistance_ohm = {r_switch:.2f}")
+    print(f"tank_gain_db = {20 * np.log10(tank_gain):.3f}")
+    print(f"mixer_load_ohm = {load:.1f}")
+    print(f"bb_noise_nv = {np.sqrt(s_bb) * 1e9:.3f}")
+    print(f"nf_dsb_db = {nf:.3f}")
+
+
+if __name__ == "__main__":
+    main()

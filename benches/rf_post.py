@@ -1,0 +1,93 @@
+"""RF bench figures from one run's waveforms."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+import measure
+
+CALIBRATION_ENABLE_AFTER = 620e-9
+SERIES_RESISTANCE = 25.0
+
+
+def logged(log, name):
+    found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise ValueError(f"run.log has no line '{name} = ...'")
+    return float(found[-1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    edge_hz = float(os.environ["SIGNOFF_EDGE_GHZ"]) * 1e9
+    log = (folder / "run.log").read_text(errors="replace")
+    amplitude = logged(log, "source_amplitude")
+    tone = logged(log, "tone_ghz") * 1e9
+    probe_windows = [(logged(log, f"probe_window{k}_start"), logged(log, f"probe_window{k}_stop")) for k in (1, 2)]
+    tone_off = logged(log, "tone_off")
+    print(f"reading {folder / 'rf.txt'}", file=sys.stderr)
+    w = measure.read_wrdata(folder / "rf.txt")
+    t = w["time"]
+    lop, lon = w["v(xdut.lop)"], w["v(xdut.lon)"]
+
+    # calibration timing
+    enable = measure.crossing_time(t, w["v(en)"], vdd / 2, CALIBRATION_ENABLE_AFTER, "rising")
+    done = measure.crossing_time(t, w["v(done)"], vdd / 2, enable, "rising")
+    mid_code = measure.crossing_time(t, w["v(tail3)"], vdd / 2, enable, "rising")
+    first_decision = measure.crossing_time(t, w["v(clk)"], vdd / 2, mid_code + 50e-9, "falling")
+
+    # swing before and after calibration
+    swing = measure.differential_swing(t, lop, lon, done + 20e-9, done + 40e-9)
+    swing_pre = measure.differential_swing(t, lop, lon, first_decision - 20e-9, first_decision)
+    code = sum(int(np.interp(done + 20e-9, t, w[f"v(tail{bit})"]) > vdd / 2) << bit for bit in range(4))
+
+    # LO and conversion gain in the window after DONE
+    start = done + 50e-9
+    f_lo = measure.lo_frequency(t, lop, lon, start, start + 200e-9)
+    f_if = abs(tone - f_lo)
+    baseband = w["v(bbp)"] - w["v(bbn)"]
+    output, _ = measure.fit_tone(t, baseband, f_if, start, periods=2)
+    if start + 2 / f_if > tone_off:
+        raise ValueError(f"gain window ends at {(start + 2 / f_if) * 1e9:.0f} ns, after the tone stops (IF {f_if / 1e6:.2f} MHz)")
+    tank = w["v(xdut.xp)"] - w["v(xdut.xn)"]
+    tank_amplitude, _ = measure.fit_tone(t, tank, tone, start, periods=2 * tone / f_if, extra=(f_lo,))
+
+    # switch overlap against the replica threshold
+    threshold = measure.window_mean(t, w["v(xdut.vg)"] - w["v(xdut.vcm)"], done + 20e-9, done + 40e-9)
+    gp, gn = w["v(xdut.xmixer.gp)"], w["v(xdut.xmixer.gn)"]
+    xp, xn, ifp, ifn = w["v(xdut.xp)"], w["v(xdut.xn)"], w["v(xdut.ifp)"], w["v(xdut.ifn)"]
+    gates = [gp - np.minimum(xp, ifp), gp - np.minimum(xn, ifn), gn - np.minimum(xp, ifn), gn - np.minimum(xn, ifp)]
+    all_on = measure.overlap_share(t, gates, threshold, done + 20e-9, done + 40e-9, f_lo)
+    duty = measure.switch_duty(t, gates[0], threshold, done + 20e-9, done + 40e-9, f_lo)
+
+    # input match from the probe windows
+    port_voltage = w["v(rfp)"] - w["v(rfn)"]
+    port_current = (w["v(rfp_src)"] - w["v(rfp)"]) / SERIES_RESISTANCE
+    s11_db, _ = measure.s11_two_windows(t, port_voltage, port_current, *probe_windows, edge_hz, f_lo)
+
+    idd = measure.supply_current_ma(t, w["i(vdd)"], done, done + 100e-9)
+
+    print(f"lo_ghz = {f_lo / 1e9:.6f}")
+    print(f"if_mhz = {f_if / 1e6:.4f}")
+    print(f"gain_db = {measure.gain_db(output, amplitude):.3f}")
+    print(f"tank_gain_db = {measure.gain_db(tank_amplitude, amplitude):.3f}")
+    print(f"s11_db = {s11_db:.3f}")
+    print(f"amp_v = {swing:.4f}")
+    print(f"amp_pre_v = {swing_pre:.4f}")
+    print(f"amp_pre_error_pct = {measure.precal_error_percent(swing_pre):.3f}")
+    print(f"done_ns = {(done - enable) * 1e9:.3f}")
+    print(f"tail_code = {code}")
+    print(f"idd_ma = {idd:.4f}")
+    print(f"switch_duty = {duty:.4f}")
+    print(f"all_on_share = {all_on:.4f}")
+    print(f"switch_threshold_v = {threshold:.4f}")
+
+
+if __name__ == "__main__":
+    main()

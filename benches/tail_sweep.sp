@@ -1,0 +1,48 @@
+* tail_sweep: swing against every forced tail code, gain at four codes
+.include ../cells/flex_tank.spice
+
+.param vdd=1.8 bank=4 ftone=2.415e9 amp=1m
+
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vref vref_src 0 1.2
+rref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 0.5n 0 1.5n {vdd})
+ren en_src en 50
+vbank0 bank0 0 dc {vdd * (bank - 2 * floor(bank / 2))}
+vbank1 bank1 0 dc {vdd * (floor(bank / 2) - 2 * floor(bank / 4))}
+vbank2 bank2 0 dc {vdd * floor(bank / 4)}
+
+* Codes 0 to 15 for 60 ns each from 20 ns, then codes 0, 5, 10 and 15 for 260 ns each from 980 ns
+.func code_at(t) {t < 980n ? max(0, min(15, floor((t - 20n) / 60n))) : min(15, 5 * floor((t - 980n) / 260n))}
+.func bit_of(c, b) {floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}
+btail0 tail0 0 v = {vdd} * bit_of(code_at(time), 0)
+btail1 tail1 0 v = {vdd} * bit_of(code_at(time), 1)
+btail2 tail2 0 v = {vdd} * bit_of(code_at(time), 2)
+btail3 tail3 0 v = {vdd} * bit_of(code_at(time), 3)
+
+brfp rfp_src 0 v = {amp} * sin(6.283185307 * {ftone} * time)
+brfn rfn_src 0 v = -{amp} * sin(6.283185307 * {ftone} * time)
+rsp rfp_src rfp 25
+rsn rfn_src rfn 25
+
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
+cbbp bbp 0 0.5p
+cbbn bbn 0 0.5p
+ccmp cmp 0 10f
+
+ikick xdut.lop xdut.lon pulse(0 2m 5n 50p 50p 0.2n 1)
+
+.csparam tone_hz={ftone}
+.csparam source_amplitude={amp}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.lop) v(xdut.lon) v(bbp) v(bbn) i(vdd)
+tran 10p 2020n 0 10p
+print tone_hz source_amplitude
+wrdata tail_sweep.txt v(xdut.lop) v(xdut.lon) v(bbp) v(bbn) i(vdd)
+.endc
+.end

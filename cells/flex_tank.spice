@@ -1,0 +1,33 @@
+* flex-tank analog top
+
+.include coils.spice
+.include vco_core.spice
+.include tail_dac.spice
+.include freq_bank.spice
+.include mixer_quad.spice
+.include input_match.spice
+.include peak_detector.spice
+.include comparator.spice
+.include bb_amp.spice
+.include bias.spice
+
+.subckt flex_tank VDD VSS RFP RFN BBP BBN IBIAS VREF CLK EN BANK0 BANK1 BANK2 TAIL0 TAIL1 TAIL2 TAIL3 CMP
+* Receive path
+xmatch RFP RFN XP XN BANK0 BANK1 BANK2 VDD VSS input_match
+xcoil_in XP XN VCM coil_in
+xmixer XP XN IFP IFN LOP LON VG VSS mixer_quad
+xbb IFP IFN BBP BBN PBIAS EN VDD VSS bb_amp
+
+* Oscillator
+xcoil_vco LOP LON LOCT coil_vco
+xvco LOP LON TAILN VDD VSS vco_core
+xbank LOP LON BANK0 BANK1 BANK2 VDD VSS freq_bank
+xdac TAILN EN TAIL0 TAIL1 TAIL2 TAIL3 NBIAS VDD VSS tail_dac
+
+* Amplitude detection
+xdet LOP LON VREF DET REF NBIAS EN VDD VSS peak_detector
+xcmp DET REF CLK CMP VDD VSS comparator
+
+* Bias
+xbias IBIAS NBIAS PBIAS VCM VG EN VDD VSS bias
+.ends flex_tank

@@ -1,0 +1,56 @@
+* Tank peak detector
+
+.subckt peak_detector LOP LON VREF DET REF NBIAS EN VDD VSS
+
+* Bias divider
+* The VB ratio sets the detection threshold (1.23 V differential peak at tt, 27 C).
+* Near 200 kohm in total keeps the VREF load at 6 uA and the Thevenin resistance low,
+* so the gates recover quickly from the tank DC step at enable.
+XRTOP VREF VB VSS sky130_fd_pr__res_high_po w=0.35 l=64.6
+XRBOT VB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=135.4
+
+* Gate bias and coupling
+XRBP VB GP VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ 25 kohm, 1.3 ns with the coupling cap
+XRBN VB GN VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XCCP GP LOP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, about 18 fF tank load in series with the gate
+XCCN GN LON sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* Peak followers and replica
+* lvt keeps DET and REF near 0.5 V. L=0.75 trades mismatch against gate load.
+XMFP DH GP DET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFN DH GN DET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP DH VREF REF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Hold capacitors
+XCHD DET VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, settling within 20 ns against ripple
+XCHR REF VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* Bleed sinks
+* Each 10 uA sink is a 2x2 series-parallel array of NBIAS units to halve the mismatch of one unit.
+XSWD DET EN BD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBD1 BD NBIAS SD1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBD2 SD1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBD3 BD NBIAS SD2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBD4 SD2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWR REF EN BR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBR1 BR NBIAS SR1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBR2 SR1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBR3 BR NBIAS SR2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBR4 SR2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Enable
+* With EN low the follower drains are opened and DET and REF are held at VSS.
+* No current flows, and both nodes charge up through the followers within a few ns after EN rises.
+XENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHDR DH ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at the follower peak current
+XCLD DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLR REF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+CWGP GP VSS 3f
+CWGN GN VSS 3f
+CWDET DET VSS 5f
+CWREF REF VSS 5f
+
+.ends peak_detector

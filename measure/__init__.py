@@ -1,0 +1,31 @@
+# flex-tank measurements
+
+from .calibration import done_time_ns, precal_error_percent, supply_current_ma
+from .lo import differential_swing, lo_frequency, overlap_share, switch_duty
+from .noise import dsb_noise_factor, dsb_noise_figure_db
+from .s11 import probe_phasor, reflection, s11_two_windows
+from .sampling import crossing_time, crossings, uniform_window, window_mean
+from .tone import fit_tone, gain_db
+from .wrdata import read_wrdata
+
+__all__ = [
+    "crossing_time",
+    "crossings",
+    "differential_swing",
+    "done_time_ns",
+    "dsb_noise_factor",
+    "dsb_noise_figure_db",
+    "fit_tone",
+    "gain_db",
+    "lo_frequency",
+    "overlap_share",
+    "precal_error_percent",
+    "probe_phasor",
+    "read_wrdata",
+    "reflection",
+    "s11_two_windows",
+    "supply_current_ma",
+    "switch_duty",
+    "uniform_window",
+    "window_mean",
+]

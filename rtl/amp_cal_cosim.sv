@@ -1,0 +1,23 @@
+// amp_cal with one input and one output vector for d_cosim
+
+`timescale 1ns / 1ps
+
+module amp_cal_cosim (
+    input  logic [2:0] inputs,
+    output logic [4:0] outputs
+);
+
+    logic [3:0] tail;
+    logic       done;
+
+    amp_cal search (
+        .clk  (inputs[0]),
+        .en   (inputs[1]),
+        .cmp  (inputs[2]),
+        .tail (tail),
+        .done (done)
+    );
+
+    assign outputs = {done, tail};
+
+endmodule
