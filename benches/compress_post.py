@@ -1,7 +1,6 @@
 """Gain change at -25 dBm from the compress bench's waveforms."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,24 +9,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure
 
 
-def logged(log, name):
-    found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise ValueError(f"run.log has no line '{name} = ...'")
-    return float(found[-1])
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = (folder / "run.log").read_text(errors="replace")
-    tone = logged(log, "tone_hz")
+    tone = measure.logged_value(log, "tone_hz")
     w = measure.read_wrdata(folder / "compress.txt")
     t = w["time"]
     baseband = w["v(bbp)"] - w["v(bbn)"]
 
     # fit each level at the IF measured in its own window
     gains = []
-    for level, start in ((logged(log, "small_v"), 80e-9), (logged(log, "large_v"), 380e-9)):
+    for level, start in ((measure.logged_value(log, "small_v"), 80e-9), (measure.logged_value(log, "large_v"), 380e-9)):
         f_lo = measure.lo_frequency(t, w["v(xdut.lop)"], w["v(xdut.lon)"], start, start + 200e-9)
         f_if = abs(tone - f_lo)
         output, _ = measure.fit_tone(t, baseband, f_if, start, periods=2)

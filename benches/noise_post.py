@@ -1,7 +1,6 @@
 """DSB noise figure estimate from the noise bench's transient and .noise runs."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -15,13 +14,6 @@ BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 50.0
 HARMONICS = (1, 3, 5)
 COPIES = range(1, 8)
-
-
-def logged(log, name):
-    found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise ValueError(f"run.log has no line '{name} = ...'")
-    return float(found[-1])
 
 
 def switch_resistance(folder, t, vgs, threshold, t_start, t_stop, f_lo):
@@ -41,8 +33,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     log = (folder / "run.log").read_text(errors="replace")
-    tone = logged(log, "tone_hz")
-    amplitude = logged(log, "source_amplitude")
+    tone = measure.logged_value(log, "tone_hz")
+    amplitude = measure.logged_value(log, "source_amplitude")
     w = measure.read_wrdata(folder / "noise_tran.txt")
     t = w["time"]
     start, stop = 60e-9, 160e-9
@@ -61,8 +53,8 @@ def main():
     tank_gain = tank_amplitude / amplitude
 
     # mixer load: the copy whose .ac tank gain matches the transient one
-    loads = np.array([logged(log, f"rmix_ohm{copy}") for copy in COPIES])
-    gains = np.array([logged(log, f"tank_gain{copy}") for copy in COPIES])
+    loads = np.array([measure.logged_value(log, f"rmix_ohm{copy}") for copy in COPIES])
+    gains = np.array([measure.logged_value(log, f"tank_gain{copy}") for copy in COPIES])
     if not np.all(np.diff(gains) > 0):
         raise ValueError("tank gain does not rise with the mixer load resistance")
     if not gains[0] <= tank_gain <= gains[-1]:
@@ -70,14 +62,14 @@ def main():
     load = np.exp(np.interp(tank_gain, gains, np.log(loads)))
 
     # fold each copy's tank noise, then interpolate at the matched load
-    s_bb = logged(log, "bb_inoise") ** 2
+    s_bb = measure.logged_value(log, "bb_inoise") ** 2
     figures = []
     for copy in COPIES:
         s_tank, s_source = {}, {}
         for n in HARMONICS:
             # swap the source's own noise at the corner for its noise at 290 K
-            total = logged(log, f"onoise_h{n}_c{copy}") ** 2
-            gain = logged(log, f"onoise_h{n}_c{copy}") / logged(log, f"inoise_h{n}_c{copy}")
+            total = measure.logged_value(log, f"onoise_h{n}_c{copy}") ** 2
+            gain = measure.logged_value(log, f"onoise_h{n}_c{copy}") / measure.logged_value(log, f"inoise_h{n}_c{copy}")
             s_source[n] = 4 * BOLTZMANN * 290 * SOURCE_RESISTANCE * gain**2
             s_tank[n] = total + s_source[n] * (1 - temperature / 290)
         figures.append(measure.dsb_noise_figure_db(folded_duty, s_tank, s_source[1], r_switch, temperature, s_bb))

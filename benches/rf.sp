@@ -4,14 +4,16 @@
 .param vdd=1.8 edge_ghz=2.40
 .param amp=1m
 * Timeline (ns): first calibration on bank 3 from EN at 1.5, bank search 360 to 600 on the held code,
-* EN low 603 to 651, calibration from EN at 651.5 (1 ns after a clock edge), DONE near 1000.5,
-* tone retuned at 1030, gain window from 1050, tone off at 1300, S11 probe windows after it
-.param t_search=360n t_segment=30n t_retune=1030n
-.param t_tone_off=1300n t_probe1=1315n t_step=1375n t_probe2=1390n t_end=1450n
+* EN low, second calibration on the picked bank from 651.5, search of that bank and its neighbours
+* 1010 to 1100 on the new held code, EN low, measured calibration from 1151.5 (1 ns after a clock edge),
+* DONE near 1500.5, tone retuned at 1530, tone off at 1800, S11 probe windows after it
+.param t_search=360n t_segment=30n t_search2=1010n t_retune=1530n
+.param t_tone_off=1800n t_probe1=1815n t_step=1875n t_probe2=1890n t_end=1950n
 .csparam edge={edge_ghz}
 .csparam vddv={vdd}
 .csparam source_amplitude={amp}
 .csparam search_start={t_search}
+.csparam search2_start={t_search2}
 .csparam segment={t_segment}
 .csparam retune={t_retune}
 .csparam tone_off={t_tone_off}
@@ -31,8 +33,8 @@ rref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
 
-* Enable: first calibration and bank search, off, then the measured calibration
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 602n {vdd} 603n 0 651n 0 652n {vdd})
+* Enable: first calibration and bank search, off, second calibration and search, off, then the measured calibration
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 602n {vdd} 603n 0 651n 0 652n {vdd} 1102n {vdd} 1103n 0 1151n 0 1152n {vdd})
 ren en_src en 50
 
 * Bank pins, set by the control block
@@ -56,7 +58,7 @@ cbbn bbn 0 0.5p
 * RF source: 50 ohm differential, the tone after the search, then the S11 probe
 * The probe phase steps by 90 degrees between its two windows so that the mixer image can be separated.
 vftone ftone 0 dc 2.41e9
-vsig sig_on 0 pwl(0 0 605n 0 607n 1 {t_tone_off} 1 {t_tone_off+1n} 0)
+vsig sig_on 0 pwl(0 0 1105n 0 1107n 1 {t_tone_off} 1 {t_tone_off+1n} 0)
 vprobe probe_on 0 pwl(0 0 {t_tone_off+1n} 0 {t_tone_off+2n} 1)
 vphase phase 0 pwl(0 0 {t_step} 0 {t_step+10p} 1)
 brfp rfp_src 0 v = {amp} * (v(sig_on) * sin(6.283185307 * v(ftone) * time) + v(probe_on) * sin(6.283185307 * {edge_ghz} * 1e9 * time + 1.570796327 * v(phase)))
@@ -67,6 +69,7 @@ rsn rfn_src rfn 25
 * VCO kick: 2 mA for 0.2 ns after each enable starts the tank near its settled swing
 ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
 ikick2 xdut.lop xdut.lon pulse(0 2m 656n 50p 50p 0.2n 1)
+ikick3 xdut.lop xdut.lon pulse(0 2m 1156n 50p 50p 0.2n 1)
 
 .control
 set wr_singlescale
@@ -75,7 +78,7 @@ save v(xdut.lop) v(xdut.lon) v(bbp) v(bbn) v(rfp) v(rfn) v(rfp_src) v(rfn_src) v
 save v(tail0) v(tail1) v(tail2) v(tail3) v(xdut.det) v(xdut.ref) v(xdut.xp) v(xdut.xn) v(xdut.ifp) v(xdut.ifn)
 save v(xdut.xmixer.gp) v(xdut.xmixer.gn) v(xdut.vg) v(xdut.vcm)
 
-* Pause at the start of the search, at the end of each 30 ns bank segment, and for the retune
+* Pause at the start of each search, at the end of each 30 ns bank segment, and for the retune
 stop when time=$&search_start
 stop when time=390n
 stop when time=420n
@@ -85,6 +88,10 @@ stop when time=510n
 stop when time=540n
 stop when time=570n
 stop when time=600n
+stop when time=$&search2_start
+stop when time=1040n
+stop when time=1070n
+stop when time=1100n
 stop when time=$&retune
 tran 10p $&run_end 0 10p
 
@@ -110,10 +117,10 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * Pick the lowest in-band LO at the low edge, the highest at the high edge
+let lowside = edge lt 2.44
 let best = -1
 let fbest = 0
 let fnear = 1e12
-let lowside = edge lt 2.44
 foreach code 0 1 2 3 4 5 6 7
   let f = f$code
   let inband = (f ge 2.40e9) and (f le 2.48e9)
@@ -131,6 +138,69 @@ foreach code 0 1 2 3 4 5 6 7
 end
 if best lt 0
   echo no bank code lands in 2.40 to 2.48 GHz, using the nearest
+  let best = near
+  let fbest = fnearval
+end
+let first_bank_code = best
+print first_bank_code
+
+* Calibrate on the picked code, which moves the tail code and with it the LO by pushing
+let b0 = vddv * bank_bit0[best]
+let b1 = vddv * bank_bit1[best]
+let b2 = vddv * bank_bit2[best]
+alter vbank0 dc = $&b0
+alter vbank1 dc = $&b1
+alter vbank2 dc = $&b2
+resume
+
+* Search the picked code and its neighbours again on the new held code
+let first = best - 1
+if first lt 0
+  let first = 0
+end
+if first gt 5
+  let first = 5
+end
+foreach step 0 1 2
+  let code = first + $step
+  let b0 = vddv * bank_bit0[code]
+  let b1 = vddv * bank_bit1[code]
+  let b2 = vddv * bank_bit2[code]
+  alter vbank0 dc = $&b0
+  alter vbank1 dc = $&b1
+  alter vbank2 dc = $&b2
+  resume
+  let tstop = search2_start + segment * ($step + 1)
+  let tstart = tstop - 10n
+  let vlo = v(xdut.lop) - v(xdut.lon)
+  meas tran tfirst when vlo=0 rise=1 from=$&tstart to=$&tstop
+  meas tran tlast when vlo=0 rise=21 from=$&tstart to=$&tstop
+  let g$step = 20 / (tlast - tfirst)
+  print g$step
+end
+* A code other than the calibrated one must sit 15 MHz inside the band, because calibrating
+* on it moves the tail code by about two steps and the LO by about 10 MHz.
+let best = -1
+let fbest = 0
+let fnear = 1e12
+foreach step 0 1 2
+  let f = g$step
+  let guard = 15e6 * ((first + $step) ne first_bank_code)
+  let inband = (f ge 2.40e9 + guard) and (f le 2.48e9 - guard)
+  let better = (best lt 0) or (lowside and (f lt fbest)) or ((not lowside) and (f gt fbest))
+  if inband and better
+    let best = first + $step
+    let fbest = f
+  end
+  let miss = abs(f - edge * 1e9)
+  if miss lt fnear
+    let fnear = miss
+    let near = first + $step
+    let fnearval = f
+  end
+end
+if best lt 0
+  echo no bank code lands in 2.40 to 2.48 GHz after the second calibration, using the nearest
   let best = near
   let fbest = fnearval
 end

@@ -1,7 +1,6 @@
 """RF bench figures from one run's waveforms."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,15 +10,8 @@ import numpy as np
 
 import measure
 
-CALIBRATION_ENABLE_AFTER = 620e-9
+CALIBRATION_ENABLE_AFTER = 1120e-9
 SERIES_RESISTANCE = 25.0
-
-
-def logged(log, name):
-    found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise ValueError(f"run.log has no line '{name} = ...'")
-    return float(found[-1])
 
 
 def main():
@@ -27,10 +19,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     edge_hz = float(os.environ["SIGNOFF_EDGE_GHZ"]) * 1e9
     log = (folder / "run.log").read_text(errors="replace")
-    amplitude = logged(log, "source_amplitude")
-    tone = logged(log, "tone_ghz") * 1e9
-    probe_windows = [(logged(log, f"probe_window{k}_start"), logged(log, f"probe_window{k}_stop")) for k in (1, 2)]
-    tone_off = logged(log, "tone_off")
+    amplitude = measure.logged_value(log, "source_amplitude")
+    tone = measure.logged_value(log, "tone_ghz") * 1e9
+    probe_windows = [(measure.logged_value(log, f"probe_window{k}_start"), measure.logged_value(log, f"probe_window{k}_stop")) for k in (1, 2)]
+    tone_off = measure.logged_value(log, "tone_off")
     print(f"reading {folder / 'rf.txt'}", file=sys.stderr)
     w = measure.read_wrdata(folder / "rf.txt")
     t = w["time"]

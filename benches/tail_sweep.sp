@@ -1,7 +1,7 @@
 * tail_sweep: swing against every forced tail code, gain at four codes
 .include ../cells/flex_tank.spice
 
-.param vdd=1.8 bank=4 ftone=2.415e9 amp=1m
+.param vdd=1.8 bank=4 amp=1m
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -23,8 +23,10 @@ btail1 tail1 0 v = {vdd} * bit_of(code_at(time), 1)
 btail2 tail2 0 v = {vdd} * bit_of(code_at(time), 2)
 btail3 tail3 0 v = {vdd} * bit_of(code_at(time), 3)
 
-brfp rfp_src 0 v = {amp} * sin(6.283185307 * {ftone} * time)
-brfn rfn_src 0 v = -{amp} * sin(6.283185307 * {ftone} * time)
+* Tone retuned 10 MHz above the LO 30 ns into each gain segment
+vftone ftone 0 dc 2.42e9
+brfp rfp_src 0 v = {amp} * sin(6.283185307 * v(ftone) * time)
+brfn rfn_src 0 v = -{amp} * sin(6.283185307 * v(ftone) * time)
 rsp rfp_src rfp 25
 rsn rfn_src rfn 25
 
@@ -35,14 +37,29 @@ ccmp cmp 0 10f
 
 ikick xdut.lop xdut.lon pulse(0 2m 5n 50p 50p 0.2n 1)
 
-.csparam tone_hz={ftone}
 .csparam source_amplitude={amp}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.lop) v(xdut.lon) v(bbp) v(bbn) i(vdd)
+stop when time=1010n
+stop when time=1270n
+stop when time=1530n
+stop when time=1790n
 tran 10p 2020n 0 10p
-print tone_hz source_amplitude
+foreach segment 0 1 2 3
+  let tstop = 1010n + 260n * $segment
+  let tstart = tstop - 20n
+  let vlo = v(xdut.lop) - v(xdut.lon)
+  meas tran tfirst when vlo=0 rise=1 from=$&tstart to=$&tstop
+  meas tran tlast when vlo=0 rise=41 from=$&tstart to=$&tstop
+  let tone = 40 / (tlast - tfirst) + 10e6
+  alter vftone dc = $&tone
+  let tone_hz$segment = tone
+  print tone_hz$segment
+  resume
+end
+print source_amplitude
 wrdata tail_sweep.txt v(xdut.lop) v(xdut.lon) v(bbp) v(bbn) i(vdd)
 .endc
 .end

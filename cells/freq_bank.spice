@@ -2,8 +2,8 @@
 
 .subckt freq_bank LOP LON K0 K1 K2 VDD VSS
 * Bit 0: 45 fF differential after off-state loss, 1/7 of the 0.32 pF that moves 2.62 GHz to 2.26 GHz
-xc0p LOP a0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 m=1 $ 105 fF a side, in series 52 fF
-xc0n LON b0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 m=1
+xc0p LOP a0 sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 m=1 $ 110 fF a side, in series 55 fF
+xc0n LON b0 sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 m=1
 xs0 a0 k0g b0 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 m=1 ad=3.5 as=3.5 pd=27 ps=27 $ 34 ohm on: Q near 35, more width only adds off-state capacitance
 xr0a a0 k0b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1 $ 61 kohm: 6 ns with the plate, far above the 600 ohm tank
 xr0b b0 k0b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1
@@ -11,8 +11,8 @@ xp0a a0 k0g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 
 xp0b b0 k0g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bit 1: twice bit 0
-xc1p LOP a1 sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 m=1 $ 210 fF a side
-xc1n LON b1 sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 m=1
+xc1p LOP a1 sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 m=1 $ 220 fF a side
+xc1n LON b1 sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35 m=1
 xs1 a1 k1g b1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=24 m=1 ad=7.0 as=7.0 pd=54 ps=54 $ twice bit 0
 xr1a a1 k1b VSS sky130_fd_pr__res_high_po w=0.35 l=30 m=1 $ 31 kohm: 6 ns
 xr1b b1 k1b VSS sky130_fd_pr__res_high_po w=0.35 l=30 m=1
@@ -20,16 +20,16 @@ xp1a a1 k1g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 
 xp1b b1 k1g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bit 2: four times bit 0
-xc2p LOP a2 sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 m=1 $ 420 fF a side
-xc2n LON b2 sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 m=1
+xc2p LOP a2 sky130_fd_pr__cap_mim_m3_1 w=14.71 l=14.71 m=1 $ 441 fF a side
+xc2n LON b2 sky130_fd_pr__cap_mim_m3_1 w=14.71 l=14.71 m=1
 xs2 a2 k2g b2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=48 m=1 ad=14 as=14 pd=108 ps=108 $ four times bit 0
 xr2a a2 k2b VSS sky130_fd_pr__res_high_po w=0.35 l=15 m=1 $ 16 kohm: 6 ns, the off plates must settle within a search segment
 xr2b b2 k2b VSS sky130_fd_pr__res_high_po w=0.35 l=15 m=1
 xp2a a2 k2g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2b b2 k2g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Fixed tank capacitance: sets code 0 near 2.63 GHz over 0.39 pF of device load
-xcfix LOP LON sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 m=1
+* Fixed tank capacitance: sets code 0 near 2.63 GHz and code 7 near 2.26 GHz at tt
+xcfix LOP LON sky130_fd_pr__cap_mim_m3_1 w=16.80 l=16.80 m=1
 
 * Bit drivers: kNb biases the switch terminals high when the bit is off
 xi0a k0b K0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -1,7 +1,7 @@
 * Double-balanced passive mixer quad
 
 .subckt mixer_quad RFP RFN IFP IFN LOP LON VG VSS
-* Switches: 24 um keeps the effective on-resistance near 5% of the 700 ohm RF tank
+* Switches: 24 um, about 110 ohm effective each at tt, traded against the gate load on the VCO tank
 xsw_pp RFP gp IFP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 m=1 ad=3.5 as=3.5 pd=27 ps=27
 xsw_nn RFN gp IFN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 m=1 ad=3.5 as=3.5 pd=27 ps=27
 xsw_pn RFP gn IFN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 m=1 ad=3.5 as=3.5 pd=27 ps=27

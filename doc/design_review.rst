@@ -15,33 +15,33 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - DR1
      - Tank DC at VDD - Vsg_p drives the mixer gates directly, so the switch duty follows the supply (0.6 at ff_cold, 0.33 at ss_cold) and all four switches conduct together for a quarter of the period at 1.98 V.
      - serious
-     - Gates AC-coupled through 0.8 pF MIM (ten times the gate load) and biased at VG = VCM + Vgs of a replica switch finger from the bias block.
-     - rf bench prints switch_duty and all_on_share at every corner. RESULT_DR1
+     - Gates AC-coupled through 0.8 pF MIM (ten times the gate load) and biased at VG = VCM + Vgs of a diode-connected replica of 15 switch fingers at the switches' current density, from the bias block.
+     - rf bench prints switch_duty and all_on_share at every corner. All four corners: duty 0.515 to 0.520, all four switches above threshold for 2.9 to 3.8% of the period (signoff run of 2026-12-20). The ff 1.98 V 85 C crossing has not been run.
    * - DR2
      - A fixed input match detunes by 5.5% at the capacitor corners, S11 near -4.8 dB at the far edge.
      - serious
-     - Three-bit trim of switched MIM at the RF tank, driven by BANK, a scaled copy of the VCO bank; 9 nH coil_in so the port unloaded Q stays near 4.
-     - .ac sweep of input_match at each code (S11 minimum tracks the LO within 1.5%); s11 row at every corner. RESULT_DR2
+     - Three-bit trim of switched MIM at the RF tank, driven by BANK, a scaled copy of the VCO bank, resonating about 2% above the LO; 9 nH coil_in so the port unloaded Q stays near 5.
+     - An .ac sweep of input_match at each code during design; the s11 row at every corner. S11 from -8.3 dB (ss_cold, 2.48 GHz) to -18.3 dB over the four corners (signoff run of 2026-12-20).
    * - DR3
      - At 1.62 V the stacked Vgs_n + Vsg_p leaves the tail DAC in triode.
      - serious
      - Low-Vt cross pairs (nfet_01v8_lvt 64 um, pfet_01v8_lvt 96 um), tank DC at VDD - Vsg_p, DAC units of the reference size.
-     - startup bench prints the tail node at every corner. RESULT_DR3
+     - startup bench prints the tail node at every corner. Tail node in oscillation on code 0: 0.64 V at tt, 0.44 V at ss_hot, 0.40 V at ss_cold, 0.84 V at ff_cold (startup bench, signoff run of 2026-12-20). The static top-code operating point at ss_cold was not run as its own bench.
    * - DR4
      - The mixer's own input resistance 1/(4 f C_IF) loads the RF tank and was left out of the gain budget.
      - serious
      - Cascoded bb_amp with 65 fF differential input capacitance, R_T budgeted as coil in parallel with the mixer load, noise netlist given the mixer load found from a short transient.
-     - rf bench prints tank_gain_db with the LO running. RESULT_DR4
+     - rf bench prints tank_gain_db with the LO running. Tank gain over the available voltage with the LO running: 11.0 to 11.5 dB over the four corners (signoff run of 2026-12-20). The LO-off case has not been run.
    * - DR5
      - The tail DAC loads NBIAS with about 1.3 pF, and a first decision 75 ns after EN can come before the swing is up.
      - serious
      - Bias mirrors stay up while EN is low (the DAC switches its unit drains), one idle period after the two-flop synchroniser, kick applied after the bias has settled.
-     - startup bench prints NBIAS before EN; rf bench prints done_ns. RESULT_DR5
+     - startup bench prints NBIAS before EN; rf bench prints done_ns. NBIAS 0.69 to 0.74 V before EN at every corner; done_ns 349.2 ns at every corner (signoff run of 2026-12-20). NBIAS recovery after a code change was the cause of one design failure, see doc/failures.rst.
    * - DR6
      - Calibration rows read rf figures but the plan printed them from a separate bench.
      - serious
      - The rf bench prints amp_v, amp_pre_error_pct, done_ns and idd_ma at each band edge.
-     - signoff run shows every rf row with a figure. RESULT_DR6
+     - signoff run shows every rf row with a figure. Every rf row has a figure at every corner (signoff run of 2026-12-20).
    * - DR7
      - A DFT at an assumed 10 MHz reads low when the LO moves, and an S11 probe can fall next to the tone.
      - serious
@@ -51,37 +51,37 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - A 1.0 mA base current leaves codes 0 to 5 unusable, since the coil alone needs 1.54 mA.
      - minor
      - Base 1.4 mA, LSB 0.1 mA.
-     - make tail-sweep records swing against all 16 codes at tt. RESULT_DR8
+     - make tail-sweep records swing against all 16 codes at tt. Swing from 1.006 V on code 0 to 1.489 V on code 15, 1.2 V near code 5, gain 25.8 to 26.1 dB on codes 0, 5, 10 and 15 (make tail-sweep at tt, 2026-12-20, doc/tail_sweep.csv). The sweep at ss_hot and ff_cold has not been run.
    * - DR9
      - The single-follower formula for the detector error is off by 3.6 to 5.1% of the swing.
      - minor
      - VB ratio set from a detector testbench at tt.
-     - Detector testbench at tt during design. RESULT_DR9
+     - Detector testbench at tt during design. Crossing at 1.230 V differential peak at tt, 1.213 V at -20 C and 1.248 V at 85 C (detector testbench during design, not part of CI).
    * - DR10
      - At the fourth comparator read the trial bit is still set.
      - minor
      - Swing measured after DONE, pre-calibration error before the first decision.
-     - rf bench windows. RESULT_DR10
+     - rf bench windows. Post-DONE swing 1.139 to 1.210 V against a mid-code swing 9.7 to 11.8% above 1.2 V (signoff run of 2026-12-20).
    * - DR11
      - An .ac run with static switches gives the IF node the coil's few ohms.
      - minor
      - bb bench drives bb_amp through two conducting switches at the mean overdrive and 500 ohm of tank resistance.
-     - bb_bw row at every corner. RESULT_DR11
+     - bb_bw row at every corner. bb_bw 111 to 167 MHz over the four corners (signoff run of 2026-12-20). The comparison with static switches has not been run.
    * - DR12
      - With 40 to 60 MHz steps the edge run's tone can sit one step inside the band.
      - minor
      - The rf bench prints the tone frequency and the bank code beside each figure; S11 is probed at exactly the edge.
-     - rf bench log. RESULT_DR12
+     - rf bench log. The rf log prints bank_code, tone_ghz and lo_ghz at each edge; at tt one bank code (3, 2.448 GHz) lies in band and serves both edges (signoff run of 2026-12-20).
    * - DR13
      - Res low costs 1.4 dB and a 20 MHz pole costs 1 dB of gain at 10 MHz.
      - minor
      - bb_amp gain quoted at 10 MHz, bandwidth kept at 40 MHz or more.
-     - bb bench at ff_cold. RESULT_DR13
+     - bb bench at ff_cold. Gain at 10 MHz at ff_cold 25.2 dB, bandwidth 167 MHz (signoff run of 2026-12-20).
    * - DR14
      - One side clips first at 1.62 V, so a single-ended crest detector can over-read.
      - minor
      - Detector reading checked against the true differential peak.
-     - rf bench at ss_cold. RESULT_DR14
+     - rf bench at ss_cold. Calibrated swing 1.139 V at ss_cold against the true differential peak measured on LOP minus LON (signoff run of 2026-12-20). A separate print of the detector reading against the true peak is not made yet.
    * - DR15
      - The plan did not say how the drawn core is simulated.
      - minor
@@ -108,10 +108,10 @@ Second review
    * - R2.2
      - No run calibrates from a real enable with EN 1 ns before a clock edge, and the detector bias time constant is unbounded.
      - serious
-     - RESULT_R22
-     - RESULT_R22_TEST
+     - A calibration testbench runs from rest with EN 1 ns before a clock edge and a 10 uV kick, held to the amp_cal limits at every corner. The detector gate bias time constant is 1.3 ns (25 kohm with 50 fF). The first decision comes 125 ns after EN, after the detector has recovered from the enable step (2 mV within 40 ns).
+     - cal_rest bench with its own rows cal_rest_amp and cal_rest_done at every corner: swing 1.141 to 1.203 V, DONE 301.2 ns (signoff run of 2026-12-20).
    * - R2.3
      - A BANK change after calibration leaves the old tail code in force while DONE stays high.
      - serious
-     - DONE is valid only for the BANK code present during calibration; EN must be cycled after a BANK change. The rf bench runs exactly this sequence: it enables the VCO to search the bank, drops EN, sets the bank and enables again.
+     - DONE is valid only for the BANK code present during calibration; EN must be cycled after a BANK change. The rf bench runs this sequence: a first calibration on bank 3, the bank search on the held code, EN low, a calibration on the picked code and a search of it and its neighbours, EN low, and the measured calibration.
      - rf bench sequence at every corner. The logic bench that checks it is not built yet and is listed in signoff/pending.

@@ -1,6 +1,7 @@
 # flex-tank measurements
 
 from .calibration import done_time_ns, precal_error_percent, supply_current_ma
+from .log import logged_value
 from .lo import differential_swing, lo_frequency, overlap_share, switch_duty
 from .noise import dsb_noise_factor, dsb_noise_figure_db
 from .s11 import probe_phasor, reflection, s11_two_windows
@@ -18,6 +19,7 @@ __all__ = [
     "fit_tone",
     "gain_db",
     "lo_frequency",
+    "logged_value",
     "overlap_share",
     "precal_error_percent",
     "probe_phasor",

@@ -1,0 +1,45 @@
+* cal_rest: calibration from rest, EN 1 ns before a clock edge
+.include ../cells/flex_tank.spice
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vref vref_src 0 1.2
+rref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_src clk 50
+
+* EN crosses VDD/2 at 49.5 ns, 1 ns before the clock edge at 50.5 ns
+ven en_src 0 pwl(0 0 49n 0 50n {vdd})
+ren en_src en 50
+
+* Bank code 4, in band at tt
+vbank0 bank0 0 dc 0
+vbank1 bank1 0 dc 0
+vbank2 bank2 0 dc {vdd}
+
+aadc [clk en cmp] [dclk den dcmp] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+acal [dcmp den dclk] [ddone dt3 dt2 dt1 dt0] amp_cal
+.model amp_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/amp_cal.vvp"] delay=100p
+adac [dt0 dt1 dt2 dt3 ddone] [tail0 tail1 tail2 tail3 done] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+
+rsp rfp 0 25
+rsn rfn 0 25
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
+cbbp bbp 0 0.5p
+cbbn bbn 0 0.5p
+
+* Only a 10 uV kick: the tank starts from rest on the base current
+ikick xdut.lop xdut.lon pulse(0 50n 51n 10p 10p 0.2n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.lop) v(xdut.lon) v(en) v(done) v(tail0) v(tail1) v(tail2) v(tail3) v(xdut.det) v(xdut.ref)
+tran 10p 460n 0 10p
+wrdata cal_rest.txt v(xdut.lop) v(xdut.lon) v(en) v(done) v(tail0) v(tail1) v(tail2) v(tail3) v(xdut.det) v(xdut.ref)
+.endc
+.end

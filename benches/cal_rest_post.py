@@ -1,0 +1,32 @@
+"""Calibrated swing and done time from the cal_rest bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+import measure
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = measure.read_wrdata(folder / "cal_rest.txt")
+    t, lop, lon = w["time"], w["v(xdut.lop)"], w["v(xdut.lon)"]
+
+    # done time, then the held swing 20 to 40 ns after DONE
+    enable = measure.crossing_time(t, w["v(en)"], vdd / 2, t[0], "rising")
+    done = measure.crossing_time(t, w["v(done)"], vdd / 2, enable, "rising")
+    swing = measure.differential_swing(t, lop, lon, done + 20e-9, done + 40e-9)
+    code = sum(int(np.interp(done + 20e-9, t, w[f"v(tail{bit})"]) > vdd / 2) << bit for bit in range(4))
+
+    print(f"done_ns = {(done - enable) * 1e9:.3f}")
+    print(f"amp_v = {swing:.4f}")
+    print(f"tail_code = {code}")
+
+
+if __name__ == "__main__":
+    main()

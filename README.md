@@ -19,7 +19,25 @@ The input network and the mixer follow the analysis in "Low Energy RF Transceive
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (no layout is drawn yet) in the `signoff run` of 2026-12-20 over the four corners: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges. The noise figure is an estimate from .noise, folded over the LO harmonics.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain at 10 MHz IF (dB) | at least 18 | 26.2 | 25.5 | 27.8 | 25.2 | met |
+| S11 at 2.40 and 2.48 GHz (dB) | at most -8 | -10.7 | -10.7 | -8.3 | -11.0 | met |
+| LO after calibration (GHz) | 2.40 to 2.48 | 2.448 | 2.465 | 2.449 | 2.446 | met |
+| DSB noise figure at 1 MHz IF, estimate (dB) | at most 10 | 10.5 | 12.0 | 9.9 | 9.3 | not met, pending |
+| Calibrated swing (V differential peak) | 1.056 to 1.344 | 1.199 | 1.189 | 1.139 | 1.210 | met |
+| Swing error at mid code before calibration (%) | reported | 11.0 | 9.7 | 11.4 | 11.8 | stretch, no limit |
+| Enable to DONE (ns) | at most 400 | 349.2 | 349.2 | 349.2 | 349.2 | met |
+| Supply current after calibration (mA) | at most 4, tt | 2.58 | | | | met |
+| Start-up to 90% swing on the base current (ns) | at most 100 | 7.2 | 9.4 | 8.2 | 5.8 | met |
+| Baseband bandwidth (MHz) | at least 20 | 131 | 111 | 114 | 167 | met |
+| Gain change at -25 dBm (dB) | within 1, tt | -0.32 | | | | met |
+| Swing calibrated from rest, EN 1 ns before CLK (V) | 1.056 to 1.344 | 1.203 | 1.199 | 1.141 | 1.195 | met |
+| Enable to DONE from rest (ns) | at most 400 | 301.2 | 301.2 | 301.2 | 301.2 | met |
+
+The mismatch run of the calibrated swing, the real-number model and its agreement with the transistors, the logic bench and the logic flow are not built yet. They are listed, with every unmet row, in signoff/pending.
 
 ## Pins
 
