@@ -6,8 +6,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
 import measure
 
 
@@ -21,7 +19,7 @@ def main():
     enable = measure.crossing_time(t, w["v(en)"], vdd / 2, t[0], "rising")
     done = measure.crossing_time(t, w["v(done)"], vdd / 2, enable, "rising")
     swing = measure.differential_swing(t, lop, lon, done + 20e-9, done + 40e-9)
-    code = sum(int(np.interp(done + 20e-9, t, w[f"v(tail{bit})"]) > vdd / 2) << bit for bit in range(4))
+    code = measure.held_code(t, [w[f"v(tail{bit})"] for bit in range(4)], done + 20e-9, vdd)
 
     print(f"done_ns = {(done - enable) * 1e9:.3f}")
     print(f"amp_v = {swing:.4f}")

@@ -178,6 +178,7 @@ foreach step 0 1 2
   let g$step = 20 / (tlast - tfirst)
   print g$step
 end
+
 * A code other than the calibrated one must sit 15 MHz inside the band, because calibrating
 * on it moves the tail code by about two steps and the LO by about 10 MHz.
 let best = -1

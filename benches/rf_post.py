@@ -37,7 +37,7 @@ def main():
     # swing before and after calibration
     swing = measure.differential_swing(t, lop, lon, done + 20e-9, done + 40e-9)
     swing_pre = measure.differential_swing(t, lop, lon, first_decision - 20e-9, first_decision)
-    code = sum(int(np.interp(done + 20e-9, t, w[f"v(tail{bit})"]) > vdd / 2) << bit for bit in range(4))
+    code = measure.held_code(t, [w[f"v(tail{bit})"] for bit in range(4)], done + 20e-9, vdd)
 
     # LO and conversion gain in the window after DONE
     start = done + 50e-9

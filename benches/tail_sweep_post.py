@@ -21,7 +21,7 @@ def main():
     baseband = w["v(bbp)"] - w["v(bbn)"]
     rows = ["code,swing_v,lo_ghz,idd_ma,gain_db,if_mhz"]
 
-    # swing over the last 20 ns of each code
+    # gain at the retuned IF in each gain segment
     gains, intermediate = {}, {}
     for index, code in enumerate(GAIN_CODES):
         tone = measure.logged_value(log, f"tone_hz{index}")
@@ -30,6 +30,7 @@ def main():
         intermediate[code] = abs(tone - f_lo)
         output, _ = measure.fit_tone(t, baseband, intermediate[code], start, periods=2)
         gains[code] = measure.gain_db(output, amplitude)
+    # swing over the last 20 ns of each code
     for code in range(16):
         stop = SWEEP_START + (code + 1) * SWEEP_STEP
         swing = measure.differential_swing(t, lop, lon, stop - 20e-9, stop)

@@ -1,6 +1,6 @@
 # flex-tank measurements
 
-from .calibration import done_time_ns, precal_error_percent, supply_current_ma
+from .calibration import done_time_ns, held_code, precal_error_percent, supply_current_ma
 from .log import logged_value
 from .lo import differential_swing, lo_frequency, overlap_share, switch_duty
 from .noise import dsb_noise_factor, dsb_noise_figure_db
@@ -17,6 +17,7 @@ __all__ = [
     "dsb_noise_factor",
     "dsb_noise_figure_db",
     "fit_tone",
+    "held_code",
     "gain_db",
     "lo_frequency",
     "logged_value",

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import done_time_ns, precal_error_percent, supply_current_ma
+from measure import done_time_ns, held_code, precal_error_percent, supply_current_ma
 
 
 def edge(t, at, rise=1e-9, vdd=1.8):
@@ -55,3 +55,24 @@ def test_supply_current_sign_and_mean():
     assert supply_current_ma(t, -delivering, 100e-9, 300e-9) == pytest.approx(-2.5, abs=1e-3)
     with pytest.raises(ValueError):
         supply_current_ma(t, delivering, 300e-9, 500e-9)
+
+
+def test_held_code_reads_bits_in_order():
+    t = np.linspace(0, 100e-9, 101)
+    low, high = np.zeros_like(t), np.full_like(t, 1.8)
+    rising = edge(t, 50e-9)
+
+    assert held_code(t, [high, low, low, high], 20e-9) == 9
+    assert held_code(t, [low, high, high, low], 20e-9) == 6
+    assert held_code(t, [rising, low, low, low], 20e-9) == 0
+    assert held_code(t, [rising, low, low, low], 80e-9) == 1
+    assert held_code(t, [high, high], 20e-9, vdd=3.3) == 3
+    assert held_code(t, [high], 20e-9, vdd=4.0) == 0
+
+
+def test_held_code_rejects_bad_input():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        held_code(t, [], 20e-9)
+    with pytest.raises(ValueError):
+        held_code(t, [np.zeros_like(t)], 200e-9)
