@@ -19,17 +19,30 @@ rtn srcn rfn {rtank/2}
 
 * Conducting switches of the quad, gates at VG plus the overdrive
 vgate gate vg dc {overdrive}
-xswp rfp gate ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
-xswn rfn gate ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+xswp rfp gate ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
+xswn rfn gate ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
 * Off switches load the IF nodes with their junctions
-xoffp rfn vcm ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
-xoffn rfp vcm ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+xoffp rfn vcm ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
+xoffn rfp vcm ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
 
-xdut ifp ifn bbp bbn pbias en vdd 0 bb_amp
+xdut ifp ifn bbp bbn pbias vcm en vdd 0 bb_amp
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 
 .control
+* Headroom of the cascode and the pair over their Vdsat
+op
+let casc_margin_p = abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let casc_margin_n = abs(@m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_margin_p = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let pair_margin_n = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin_v = min(casc_margin_p, casc_margin_n)
+let pair_margin_v = min(pair_margin_p, pair_margin_n)
+let output_dc_v = v(bbp)
+let cascode_gate_v = v(xdut.vbc)
+print cascode_margin_v pair_margin_v output_dc_v cascode_gate_v
+
+* Gain and bandwidth through the conducting switches
 ac dec 40 100k 1g
 let gain = db(v(bbp) - v(bbn))
 let amp_gain = db((v(bbp) - v(bbn)) / (v(ifp) - v(ifn)))

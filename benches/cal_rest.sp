@@ -2,6 +2,7 @@
 .include ../cells/flex_tank.spice
 
 .param vdd=1.8
+.param t_search=360n t_segment=30n t_settled=880n t_end=900n
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -10,14 +11,14 @@ rref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
 
-* EN crosses VDD/2 at 49.5 ns, 1 ns before the clock edge at 50.5 ns
-ven en_src 0 pwl(0 0 49n 0 50n {vdd})
+* Enable: a first calibration on bank 3 and the bank search, off for 37 ns so the tank comes to rest,
+* then EN crossing at 549.5 ns, 1 ns before the clock edge at 550.5 ns
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 512n {vdd} 513n 0 549n 0 550n {vdd})
 ren en_src en 50
 
-* Bank code 4, in band at tt
-vbank0 bank0 0 dc 0
-vbank1 bank1 0 dc 0
-vbank2 bank2 0 dc {vdd}
+vbank0 bank0 0 dc {vdd}
+vbank1 bank1 0 dc {vdd}
+vbank2 bank2 0 dc 0
 
 aadc [clk en cmp] [dclk den dcmp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -32,14 +33,26 @@ xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 
-* Only a 10 uV kick: the tank starts from rest on the base current
-ikick xdut.lop xdut.lon pulse(0 50n 51n 10p 10p 0.2n 1)
+* Kicks: 2 mA for the search's calibration, then only 10 uV for the one from rest
+ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
+ikick2 xdut.lop xdut.lon pulse(0 50n 551n 10p 10p 0.2n 1)
 
+.csparam vddv={vdd}
+.csparam search_start={t_search}
+.csparam segment={t_segment}
+.csparam settled={t_settled}
+.csparam run_end={t_end}
+.csparam enable_after={t_search + 5 * t_segment}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.lop) v(xdut.lon) v(en) v(done) v(tail0) v(tail1) v(tail2) v(tail3) v(xdut.det) v(xdut.ref)
-tran 10p 460n 0 10p
+
+* Find the in-band code, then calibrate on it from rest
+let search_mode = 0
+.include bank_search.inc
+print enable_after
+resume
 wrdata cal_rest.txt v(xdut.lop) v(xdut.lon) v(en) v(done) v(tail0) v(tail1) v(tail2) v(tail3) v(xdut.det) v(xdut.ref)
 .endc
 .end

@@ -19,7 +19,9 @@ def main():
 
     # fit each level at the IF measured in its own window
     gains = []
-    for level, start in ((measure.logged_value(log, "small_v"), 80e-9), (measure.logged_value(log, "large_v"), 380e-9)):
+    windows = (("small_v", "small_start"), ("large_v", "large_start"))
+    for level_name, start_name in windows:
+        level, start = measure.logged_value(log, level_name), measure.logged_value(log, start_name)
         f_lo = measure.lo_frequency(t, w["v(xdut.lop)"], w["v(xdut.lon)"], start, start + 200e-9)
         f_if = abs(tone - f_lo)
         output, _ = measure.fit_tone(t, baseband, f_if, start, periods=2)

@@ -1,35 +1,41 @@
 * noise: DSB noise figure estimate at 1 MHz IF
 .include ../cells/flex_tank.spice
 
-.param vdd=1.8
-.param code3=0 code2=1 code1=0 code0=0 bank=4
-.param ftone=2.445e9 amp=1m
+.param vdd=1.8 amp=1m
+.param t_search=360n t_segment=30n t_settled=930n t_window=950n t_end=1150n
 
-* Whole circuit for the short LO transient
+* Whole circuit: a first calibration on bank 3, the bank search, then a calibration on the picked code
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vref vref_src 0 1.2
 rref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 0.5n 0 1.5n {vdd})
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 512n {vdd} 513n 0 551n 0 552n {vdd})
 ren en_src en 50
-vbank0 bank0 0 dc {vdd * (bank - 2 * floor(bank / 2))}
-vbank1 bank1 0 dc {vdd * (floor(bank / 2) - 2 * floor(bank / 4))}
-vbank2 bank2 0 dc {vdd * floor(bank / 4)}
-vtail0 tail0 0 dc {vdd * code0}
-vtail1 tail1 0 dc {vdd * code1}
-vtail2 tail2 0 dc {vdd * code2}
-vtail3 tail3 0 dc {vdd * code3}
-brfp rfp_src 0 v = {amp} * sin(6.283185307 * {ftone} * time)
-brfn rfn_src 0 v = -{amp} * sin(6.283185307 * {ftone} * time)
+vbank0 bank0 0 dc {vdd}
+vbank1 bank1 0 dc {vdd}
+vbank2 bank2 0 dc 0
+
+aadc [clk en cmp] [dclk den dcmp] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+acal [dcmp den dclk] [ddone dt3 dt2 dt1 dt0] amp_cal
+.model amp_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/amp_cal.vvp"] delay=100p
+adac [dt0 dt1 dt2 dt3 ddone] [tail0 tail1 tail2 tail3 done] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+
+* Tone 10 MHz above the calibrated LO, set once the search has run
+vftone ftone 0 dc 2.45e9
+vsig sig_on 0 pwl(0 0 {t_settled+1n} 0 {t_settled+2n} 1)
+brfp rfp_src 0 v = {amp} * v(sig_on) * sin(6.283185307 * v(ftone) * time)
+brfn rfn_src 0 v = -{amp} * v(sig_on) * sin(6.283185307 * v(ftone) * time)
 rsp rfp_src rfp 25
 rsn rfn_src rfn 25
 xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
-ccmp cmp 0 10f
-ikick xdut.lop xdut.lon pulse(0 2m 5n 50p 50p 0.2n 1)
+ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
+ikick2 xdut.lop xdut.lon pulse(0 2m 556n 50p 50p 0.2n 1)
 
 * RF network copies, each with the mixer switching loss as a noiseless resistor
 * Each source gives 2 V open circuit, so 1 V available.
@@ -65,16 +71,22 @@ xrf7 sp7 sn7 po7 no7 bank0 bank1 bank2 xdut.vcm vdd rf_network rmix={rmix7}
 iref2 vdd ibias2 10u
 xbias ibias2 nbias2 pbias2 vcm2 vg2 vdd vdd 0 bias
 vbbin bbinp vcm2 dc 0 ac 1
-xbb bbinp vcm2 bbop bbon pbias2 vdd vdd 0 bb_amp
+xbb bbinp vcm2 bbop bbon pbias2 vcm2 vdd vdd 0 bb_amp
 cbop bbop 0 0.5p
 cbon bbon 0 0.5p
 
 * One switch finger group with 10 mV across it, for its resistance against Vgs
 vsw_gate swg xdut.vcm dc 0.8
 vsw_drain swd xdut.vcm dc 10m
-xsw swd swg xdut.vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 pd=27 ps=27
+xsw swd swg xdut.vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
 
-.csparam tone_hz={ftone}
+.csparam vddv={vdd}
+.csparam search_start={t_search}
+.csparam segment={t_segment}
+.csparam settled={t_settled}
+.csparam window_start={t_window}
+.csparam window_stop={t_end}
+.csparam run_end={t_end}
 .csparam source_amplitude={amp}
 .csparam rmix_ohm1={rmix1}
 .csparam rmix_ohm2={rmix2}
@@ -86,18 +98,20 @@ xsw swd swg xdut.vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.5 as=3.5 p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.lop) v(xdut.lon) v(xdut.xp) v(xdut.xn) v(xdut.xmixer.gp) v(xdut.ifp) v(xdut.vg) v(xdut.vcm)
+save v(xdut.lop) v(xdut.lon) v(xdut.xp) v(xdut.xn) v(xdut.xmixer.gp) v(xdut.ifp) v(xdut.vg) v(xdut.vcm) v(tail0) v(tail1) v(tail2) v(tail3)
 
-* Short LO transient: duty, overdrive and tank gain
-tran 10p 160n 0 10p
+* Find the in-band code and calibrate on it
+let search_mode = 0
+.include bank_search.inc
+
+* Tone 10 MHz above the LO, then the LO window: duty, overdrive and tank gain
+let tone_hz = lo_ghz * 1e9 + 10e6
+alter vftone dc = $&tone_hz
+resume
 wrdata noise_tran.txt v(xdut.lop) v(xdut.lon) v(xdut.xp) v(xdut.xn) v(xdut.xmixer.gp) v(xdut.ifp) v(xdut.vg) v(xdut.vcm)
-let vlo = v(xdut.lop) - v(xdut.lon)
-meas tran tfirst when vlo=0 rise=1 from=60n to=160n
-meas tran tlast when vlo=0 rise=201 from=60n to=160n
-let flo = 200 / (tlast - tfirst)
-let harmonic1 = flo
-let harmonic3 = 3 * flo
-let harmonic5 = 5 * flo
+let harmonic1 = lo_ghz * 1e9
+let harmonic3 = 3 * harmonic1
+let harmonic5 = 5 * harmonic1
 set fh1 = "$&harmonic1"
 set fh3 = "$&harmonic3"
 set fh5 = "$&harmonic5"
@@ -105,7 +119,7 @@ set ftone = "$&tone_hz"
 
 * Save everything from here on
 delete all
-print flo tone_hz source_amplitude rmix_ohm1 rmix_ohm2 rmix_ohm3 rmix_ohm4 rmix_ohm5 rmix_ohm6 rmix_ohm7
+print tone_hz source_amplitude window_start window_stop rmix_ohm1 rmix_ohm2 rmix_ohm3 rmix_ohm4 rmix_ohm5 rmix_ohm6 rmix_ohm7
 
 * Switch resistance against Vgs
 dc vsw_gate 0.3 1.3 0.005

@@ -37,7 +37,7 @@ def main():
     amplitude = measure.logged_value(log, "source_amplitude")
     w = measure.read_wrdata(folder / "noise_tran.txt")
     t = w["time"]
-    start, stop = 60e-9, 160e-9
+    start, stop = measure.logged_value(log, "window_start"), measure.logged_value(log, "window_stop")
 
     # duty, switch resistance and tank gain with the LO running
     f_lo = measure.lo_frequency(t, w["v(xdut.lop)"], w["v(xdut.lon)"], start, stop)
@@ -75,7 +75,7 @@ def main():
         figures.append(measure.dsb_noise_figure_db(folded_duty, s_tank, s_source[1], r_switch, temperature, s_bb))
     nf = np.interp(np.log(load), np.log(loads), figures)
 
-    print(f"lo_ghz = {f_lo / 1e9:.6f}")
+    print(f"lo_window_ghz = {f_lo / 1e9:.6f}")
     print(f"switch_duty = {duty:.4f}")
     print(f"folded_duty = {folded_duty:.4f}")
     print(f"switch_resistance_ohm = {r_switch:.2f}")

@@ -10,7 +10,7 @@ import numpy as np
 
 import measure
 
-CALIBRATION_ENABLE_AFTER = 1120e-9
+EDGE_WINDOW = 200e-9
 SERIES_RESISTANCE = 25.0
 
 
@@ -23,13 +23,16 @@ def main():
     tone = measure.logged_value(log, "tone_ghz") * 1e9
     probe_windows = [(measure.logged_value(log, f"probe_window{k}_start"), measure.logged_value(log, f"probe_window{k}_stop")) for k in (1, 2)]
     tone_off = measure.logged_value(log, "tone_off")
+    enable_after = measure.logged_value(log, "enable_after")
+    edge_start = measure.logged_value(log, "edge_start")
+    edge_window_start = measure.logged_value(log, "edge_window_start")
     print(f"reading {folder / 'rf.txt'}", file=sys.stderr)
     w = measure.read_wrdata(folder / "rf.txt")
     t = w["time"]
     lop, lon = w["v(xdut.lop)"], w["v(xdut.lon)"]
 
     # calibration timing
-    enable = measure.crossing_time(t, w["v(en)"], vdd / 2, CALIBRATION_ENABLE_AFTER, "rising")
+    enable = measure.crossing_time(t, w["v(en)"], vdd / 2, enable_after, "rising")
     done = measure.crossing_time(t, w["v(done)"], vdd / 2, enable, "rising")
     mid_code = measure.crossing_time(t, w["v(tail3)"], vdd / 2, enable, "rising")
     first_decision = measure.crossing_time(t, w["v(clk)"], vdd / 2, mid_code + 50e-9, "falling")
@@ -45,10 +48,17 @@ def main():
     f_if = abs(tone - f_lo)
     baseband = w["v(bbp)"] - w["v(bbn)"]
     output, _ = measure.fit_tone(t, baseband, f_if, start, periods=2)
-    if start + 2 / f_if > tone_off:
-        raise ValueError(f"gain window ends at {(start + 2 / f_if) * 1e9:.0f} ns, after the tone stops (IF {f_if / 1e6:.2f} MHz)")
+    if start + 2 / f_if > edge_start:
+        raise ValueError(f"gain window ends at {(start + 2 / f_if) * 1e9:.0f} ns, after the tone moves (IF {f_if / 1e6:.2f} MHz)")
     tank = w["v(xdut.xp)"] - w["v(xdut.xn)"]
     tank_amplitude, _ = measure.fit_tone(t, tank, tone, start, periods=2 * tone / f_if, extra=(f_lo,))
+
+    # gain with the tone exactly at the band edge, over up to two IF periods
+    edge_if = abs(edge_hz - f_lo)
+    edge_periods = min(2.0, EDGE_WINDOW * edge_if)
+    if edge_window_start + edge_periods / edge_if > tone_off:
+        raise ValueError("edge window ends after the tone stops")
+    edge_output, _ = measure.fit_tone(t, baseband, edge_if, edge_window_start, periods=edge_periods)
 
     # switch overlap against the replica threshold
     threshold = measure.window_mean(t, w["v(xdut.vg)"] - w["v(xdut.vcm)"], done + 20e-9, done + 40e-9)
@@ -65,9 +75,11 @@ def main():
 
     idd = measure.supply_current_ma(t, w["i(vdd)"], done, done + 100e-9)
 
-    print(f"lo_ghz = {f_lo / 1e9:.6f}")
+    print(f"lo_window_ghz = {f_lo / 1e9:.6f}")
     print(f"if_mhz = {f_if / 1e6:.4f}")
     print(f"gain_db = {measure.gain_db(output, amplitude):.3f}")
+    print(f"edge_if_mhz = {edge_if / 1e6:.4f}")
+    print(f"edge_gain_db = {measure.gain_db(edge_output, amplitude):.3f}")
     print(f"tank_gain_db = {measure.gain_db(tank_amplitude, amplitude):.3f}")
     print(f"s11_db = {s11_db:.3f}")
     print(f"amp_v = {swing:.4f}")

@@ -1,7 +1,8 @@
-* startup: VCO start on the base current from a 10 uV kick
+* startup: VCO start on the base current from a 10 uV kick, in band and on bank 7
 .include ../cells/flex_tank.spice
 
 .param vdd=1.8
+.param t_search=100n t_segment=30n t_settled=420n t_end=600n
 
 * Supplies and references
 vdd vdd 0 {vdd}
@@ -11,11 +12,12 @@ rref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
 
-* Enable 1 ns after a clock edge; bias has been up since time zero
-ven en_src 0 pwl(0 0 51n 0 52n {vdd})
+* Enable: the bank search on the base current, then a start from rest on the picked code at
+* 301.5 ns and one on bank 7 at 451.5 ns, each 1 ns after a clock edge
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 252n {vdd} 253n 0 301n 0 302n {vdd} 422n {vdd} 423n 0 451n 0 452n {vdd})
 ren en_src en 50
 
-* Code 0 and bank code 3
+* Base current only: tail code 0
 vbank0 bank0 0 dc {vdd}
 vbank1 bank1 0 dc {vdd}
 vbank2 bank2 0 dc 0
@@ -33,17 +35,32 @@ cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 ccmp cmp 0 10f
 
-* 10 uV kick: 50 nA for 0.2 ns into about 1 pF of tank
-ikick xdut.lop xdut.lon pulse(0 50n 53n 10p 10p 0.2n 1)
+* Kicks: 2 mA for the search, then 10 uV (50 nA for 0.2 ns into about 1 pF) for each start
+ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
+ikick2 xdut.lop xdut.lon pulse(0 50n 303n 10p 10p 0.2n 1)
+ikick3 xdut.lop xdut.lon pulse(0 50n 453n 10p 10p 0.2n 1)
 
+.csparam vddv={vdd}
+.csparam search_start={t_search}
+.csparam segment={t_segment}
+.csparam settled={t_settled}
+.csparam run_end={t_end}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.lop) v(xdut.lon) v(en) v(xdut.tailn) v(xdut.nbias)
-tran 10p 250n 0 10p
-meas tran tail_node_v avg v(xdut.tailn) from=200n to=250n
-meas tran tail_node_idle_v avg v(xdut.tailn) from=40n to=50n
-meas tran nbias_v avg v(xdut.nbias) from=40n to=50n
+save v(xdut.lop) v(xdut.lon) v(en) v(xdut.tailn) v(xdut.nbias) v(tail0) v(tail1) v(tail2) v(tail3)
+
+* Find the in-band code on the base current, then start from rest on it
+let search_mode = 0
+.include bank_search.inc
+
+* Start from rest on bank 7, the lowest tank resistance
+alter vbank0 dc = $&vddv
+alter vbank1 dc = $&vddv
+alter vbank2 dc = $&vddv
+resume
+meas tran tail_node_v avg v(xdut.tailn) from=370n to=420n
+meas tran nbias_v avg v(xdut.nbias) from=280n to=300n
 wrdata startup.txt v(xdut.lop) v(xdut.lon) v(en)
 .endc
 .end

@@ -10,6 +10,9 @@ import numpy as np
 
 import measure
 
+# name, EN rises after, settled-swing window
+STARTS = (("inband", 290e-9, 370e-9, 420e-9), ("bank7", 440e-9, 550e-9, 600e-9))
+
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -17,13 +20,16 @@ def main():
     w = measure.read_wrdata(folder / "startup.txt")
     t, lop, lon = w["time"], w["v(xdut.lop)"], w["v(xdut.lon)"]
 
-    # settled swing late in the run, then the first cycle peak above 90% of it
-    enable = measure.crossing_time(t, w["v(en)"], vdd / 2, t[0], "rising")
-    settled = measure.differential_swing(t, lop, lon, 200e-9, 250e-9)
-    reached = measure.crossing_time(t, np.abs(lop - lon), 0.9 * settled, enable, "rising")
-
-    print(f"settled_swing_v = {settled:.4f}")
-    print(f"start_ns = {(reached - enable) * 1e9:.3f}")
+    # each start: settled swing late in its window, then the first cycle peak above 90% of it
+    times = {}
+    for name, after, settle_start, settle_stop in STARTS:
+        enable = measure.crossing_time(t, w["v(en)"], vdd / 2, after, "rising")
+        settled = measure.differential_swing(t, lop, lon, settle_start, settle_stop)
+        reached = measure.crossing_time(t, np.abs(lop - lon), 0.9 * settled, enable, "rising")
+        times[name] = (reached - enable) * 1e9
+        print(f"settled_swing_{name}_v = {settled:.4f}")
+        print(f"start_{name}_ns = {times[name]:.3f}")
+    print(f"start_ns = {max(times.values()):.3f}")
 
 
 if __name__ == "__main__":

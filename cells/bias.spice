@@ -23,7 +23,7 @@ XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF to VDD
 * The tail DAC's drain switches kick about 30 fC into its 5 pF of gates at each code change.
 * A 10 uA diode behind a filter took 300 ns to recover, so the reference runs at ten units here.
 XMPNB NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ five units, 100 uA
-XMNBD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten DAC units, 1/gm near 400 ohm
+XMNBD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8 $ one DAC finger pair (ten units), so the mirror matches the drawn fingers; 1/gm near 400 ohm
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
 * set VCM

@@ -2,11 +2,38 @@
 
 .subckt tail_dac TAIL EN B0 B1 B2 B3 NBIAS VDD VSS
 * Current units: the reference diode's own size, 10 uA each
-xub db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=140 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ base 1.4 mA while EN, near 1.0 V on its own
-xu0 d0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LSB 0.1 mA, 1.2 V near code 5 at tt, room for ss_hot
-xu1 d1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu2 d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xu3 d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=80 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Drawn as pairs of 20 um fingers on a shared drain, five units a finger, in a common-centroid array
+* A 20 um finger carries 11 to 20% more than five 4 um units at the same NBIAS (narrow-width effect
+* in the models), so the reference diode holds the ratio only when drawn as one such pair.
+xub1 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ base 1.4 mA while EN, near 1.0 V on its own
+xub2 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub3 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub4 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub5 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub6 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub7 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub8 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub9 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub10 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub11 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub12 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub13 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xub14 db NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu0 d0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LSB 0.1 mA, 1.2 V near code 5 at tt, room for ss_hot
+xu1a d1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu1b d1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu2a d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu2b d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu2c d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu2d d2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3a d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3b d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3c d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3d d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3e d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3f d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3g d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xu3h d3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Drain switches: width in step with current, about 30 mV drop each
 xsb TAIL enb db VSS sky130_fd_pr__nfet_01v8 l=0.15 w=42 nf=14 m=1 ad=6.1 as=6.1 pd=46 ps=46
@@ -36,8 +63,4 @@ xd3a b3a B3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 p
 xd3b b3a B3 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xd3c b3g b3a VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xd3d b3g b3a VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-
-* Wire loads, estimated
-cwire_t TAIL VSS 40f $ estimated wire load
-cwire_b NBIAS VSS 20f $ estimated wire load
 .ends tail_dac

@@ -1,0 +1,138 @@
+* Bank search and LO on the picked code
+* A deck includes this inside its .control block after its own save and stop lines. It sets
+* search_start, segment, settled, run_end, search_mode (0 band centre, 1 low edge, 2 high edge)
+* and vddv as .csparam values, saves v(xdut.lop), v(xdut.lon) and v(tail0) to v(tail3), and drives
+* the bank pins from vbank0 to vbank2. The running VCO is searched in five segments from
+* search_start, and the picked code is left set. The deck's own EN timeline decides what happens
+* between the search and settled (a calibration on the picked code, or nothing).
+
+* Set the pauses
+let search_stop1 = search_start + segment
+let search_stop2 = search_start + 2 * segment
+let search_stop3 = search_start + 3 * segment
+let search_stop4 = search_start + 4 * segment
+let search_stop5 = search_start + 5 * segment
+stop when time=$&search_start
+stop when time=$&search_stop1
+stop when time=$&search_stop2
+stop when time=$&search_stop3
+stop when time=$&search_stop4
+stop when time=$&search_stop5
+stop when time=$&settled
+tran 10p $&run_end 0 10p
+
+* Pick the target
+* The edge targets sit 10 MHz inside the band, because the calibration on a new code moves the
+* tail code by a step or two and the LO by 5 to 10 MHz.
+let band_low = 2.40e9
+let band_high = 2.48e9
+let band_centre = 2.44e9
+let bank_target = band_centre
+if search_mode eq 1
+  let bank_target = band_low + 10e6
+end
+if search_mode eq 2
+  let bank_target = band_high - 10e6
+end
+
+* Keep each bank bit whose LO stays above the target, MSB first
+* A higher code adds capacitance, so the LO falls as the code rises.
+let bank_code = 0
+let search_step = 0
+foreach bit 4 2 1
+  let trial = bank_code + $bit
+  let bank_bit2 = floor(trial / 4)
+  let bank_bit1 = floor(trial / 2) - 2 * bank_bit2
+  let bank_bit0 = trial - 2 * floor(trial / 2)
+  let bank_pin0 = vddv * bank_bit0
+  let bank_pin1 = vddv * bank_bit1
+  let bank_pin2 = vddv * bank_bit2
+  alter vbank0 dc = $&bank_pin0
+  alter vbank1 dc = $&bank_pin1
+  alter vbank2 dc = $&bank_pin2
+  resume
+  let search_step = search_step + 1
+  let segment_stop = search_start + search_step * segment
+  let segment_start = segment_stop - 10n
+  let vlo = v(xdut.lop) - v(xdut.lon)
+  meas tran search_first when vlo=0 rise=1 from=$&segment_start to=$&segment_stop
+  meas tran search_last when vlo=0 rise=21 from=$&segment_start to=$&segment_stop
+  let search_lo = 20 / (search_last - search_first)
+  echo bank search: code $&trial at $&search_lo Hz
+  if search_lo gt bank_target
+    let bank_code = trial
+  end
+end
+
+* Measure the two codes either side of the target
+let code_above = bank_code
+if code_above gt 6
+  let code_above = 6
+end
+foreach side 0 1
+  let trial = code_above + $side
+  let bank_bit2 = floor(trial / 4)
+  let bank_bit1 = floor(trial / 2) - 2 * bank_bit2
+  let bank_bit0 = trial - 2 * floor(trial / 2)
+  let bank_pin0 = vddv * bank_bit0
+  let bank_pin1 = vddv * bank_bit1
+  let bank_pin2 = vddv * bank_bit2
+  alter vbank0 dc = $&bank_pin0
+  alter vbank1 dc = $&bank_pin1
+  alter vbank2 dc = $&bank_pin2
+  resume
+  let search_step = search_step + 1
+  let segment_stop = search_start + search_step * segment
+  let segment_start = segment_stop - 10n
+  let vlo = v(xdut.lop) - v(xdut.lon)
+  meas tran search_first when vlo=0 rise=1 from=$&segment_start to=$&segment_stop
+  meas tran search_last when vlo=0 rise=21 from=$&segment_start to=$&segment_stop
+  let side_lo = 20 / (search_last - search_first)
+  let search_lo$side = side_lo
+  echo bank search: code $&trial at $&side_lo Hz
+end
+
+* Choose between them
+* The low edge prefers the upper code, the lowest LO above its target, and the high edge the
+* lower code. Otherwise, or where the preferred code is out of band, the code nearer the band
+* centre is taken.
+let above_in_band = (search_lo0 ge band_low) and (search_lo0 le band_high)
+let below_in_band = (search_lo1 ge band_low) and (search_lo1 le band_high)
+let bank_code = code_above
+if abs(search_lo1 - band_centre) lt abs(search_lo0 - band_centre)
+  let bank_code = code_above + 1
+end
+if (search_mode eq 1) and above_in_band
+  let bank_code = code_above
+end
+if (search_mode eq 1) and (not above_in_band) and below_in_band
+  let bank_code = code_above + 1
+end
+if (search_mode eq 2) and below_in_band
+  let bank_code = code_above + 1
+end
+if (search_mode eq 2) and (not below_in_band) and above_in_band
+  let bank_code = code_above
+end
+
+* Set the picked code and run to the settled point
+let bank_bit2 = floor(bank_code / 4)
+let bank_bit1 = floor(bank_code / 2) - 2 * bank_bit2
+let bank_bit0 = bank_code - 2 * floor(bank_code / 2)
+let bank_pin0 = vddv * bank_bit0
+let bank_pin1 = vddv * bank_bit1
+let bank_pin2 = vddv * bank_bit2
+alter vbank0 dc = $&bank_pin0
+alter vbank1 dc = $&bank_pin1
+alter vbank2 dc = $&bank_pin2
+resume
+
+* Measure the LO and read the tail code at the settled point
+let vlo = v(xdut.lop) - v(xdut.lon)
+let lo_start = settled - 20n
+meas tran settled_first when vlo=0 rise=1 from=$&lo_start to=$&settled
+meas tran settled_last when vlo=0 rise=41 from=$&lo_start to=$&settled
+let lo_ghz = 40 / (settled_last - settled_first) / 1e9
+let last_point = length(time) - 1
+let tail_code = 8 * (v(tail3)[last_point] gt vddv / 2) + 4 * (v(tail2)[last_point] gt vddv / 2) + 2 * (v(tail1)[last_point] gt vddv / 2) + (v(tail0)[last_point] gt vddv / 2)
+print bank_code lo_ghz tail_code

@@ -1,0 +1,279 @@
+# Switched-MIM frequency bank
+
+# Snap to the 5 nm grid
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+# Paint boxes by corners or by centre
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Place a generated device with its origin at (x, y)
+proc device {gen name x y params} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$params
+    set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
+    select cell $name
+    move e [grid [expr {$x + [lindex $fixed 0] / 200.0}]]um
+    move n [grid [expr {$y + [lindex $fixed 1] / 200.0}]]um
+    select clear
+}
+
+# Place a MIM with its bottom plate from (x1, y1), w + 1.86 by l + 0.4.
+# A flipped one has its bottom-plate contact on the left.
+proc mim {name x1 y1 w l flip} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    select cell $name
+    if {$flip} {
+        sideways
+    }
+    set now [box values]
+    move e [grid [expr {$x1 - [lindex $now 0] / 200.0}]]um
+    move n [grid [expr {$y1 - [lindex $now 1] / 200.0}]]um
+    select clear
+}
+
+# Stack vias from metal1 up to metal4 at one spot
+proc stack {x y bottom top} {
+    set layers {m1 m2 m3 m4}
+    set widths {0.26 0.4 0.5 0.5}
+    set vias {via1 via2 via3}
+    set sizes {0.26 0.28 0.32}
+    for {set i $bottom} {$i < $top} {incr i} {
+        pad [lindex $layers $i] $x $y [lindex $widths $i] 0.5
+        pad [lindex $layers [expr {$i + 1}]] $x $y [lindex $widths [expr {$i + 1}]] 0.5
+        pad [lindex $vias $i] $x $y [lindex $sizes $i] [lindex $sizes $i]
+    }
+}
+
+# Drop a via1 with its metal1 and metal2 pads
+proc via1 {x y} {
+    pad m1 $x $y 0.26 0.42
+    pad m2 $x $y 0.26 0.42
+    pad via1 $x $y 0.26 0.26
+}
+
+# Label a port on metal in the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    set order {LOP LON K0 K1 K2 VDD VSS}
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name center $layer
+    port make [expr {[lsearch $order $name] + 1}]
+}
+
+# Set the floorplan (um). The a plates and LOP lie at x < 0, their mirror
+# images b and LON at x > 0, and each bit sits where its bias resistors end.
+set base 2.5
+set fingers {6 12 24}
+set lengths {60 30 15}
+set sides {7.28 10.35 14.71}
+set lanes {{0} {-1.5 1.5} {-3.0 3.0}}
+set rx {20.3 18.3 16.3}
+set level {0.8 0 -0.8}
+set trunk 21.6
+set edge 39.0
+set bus 41.0
+
+# Draw the drivers, two inverters a bit, nfets under pfets
+set yn [expr {$base + 3.0}]
+set yp [expr {$yn + 3.5}]
+set ym [expr {($yn + $yp) / 2.0}]
+set gate_y {11.5 12.3 13.1}
+rect nwell -6.8 [expr {$yp - 1.57}] 6.8 [expr {$yp + 1.57}]
+for {set c 0} {$c < 6} {incr c} {
+    set bit [expr {$c / 2}]
+    set x [expr {-5.5 + 2.2 * $c}]
+    device sky130_fd_pr__nfet_01v8 drvn$c $x $yn {w 0.65 l 0.15 nf 1 botc 0 viagb 100}
+    device sky130_fd_pr__pfet_01v8 drvp$c $x $yp {w 1.3 l 0.15 nf 1 topc 0 viagt 100 viagb 0}
+
+    # Tie the sources to the rings
+    rect m1 [expr {$x - 0.335}] [expr {$yn - 0.9}] [expr {$x - 0.105}] [expr {$yn - 0.4}]
+    rect m1 [expr {$x - 0.335}] [expr {$yp + 0.7}] [expr {$x - 0.105}] [expr {$yp + 1.3}]
+
+    # Join the gates and the drains
+    rect m1 [expr {$x - 0.145}] [expr {$yn + 0.4}] [expr {$x + 0.145}] [expr {$yp - 0.75}]
+    via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
+    via1 [expr {$x + 0.22}] [expr {$yp + 0.18}]
+    rect m2 [expr {$x + 0.09}] [expr {$yn - 0.2}] [expr {$x + 0.35}] [expr {$yp + 0.2}]
+
+    if {$c % 2 == 0} {
+        # Bring the input down to the cell edge on metal2
+        rect m1 [expr {$x - 0.95}] [expr {$ym - 0.15}] $x [expr {$ym + 0.15}]
+        via1 [expr {$x - 0.8}] $ym
+        rect m2 [expr {$x - 0.95}] 0 [expr {$x - 0.65}] [expr {$ym + 0.2}]
+        pin K$bit metal2 [expr {$x - 0.95}] 0 [expr {$x - 0.65}] 0.3
+
+        # Run the bias output down to its resistor line
+        set y [expr {$base + [lindex $level $bit]}]
+        rect m2 [expr {$x + 0.07}] [expr {$y - 0.2}] [expr {$x + 0.37}] $yn
+        pad m3 [expr {$x + 0.22}] $y 0.5 0.4
+        pad via2 [expr {$x + 0.22}] $y 0.28 0.28
+        set far [lindex $rx $bit]
+        rect m3 [expr {-$far - 0.25}] [expr {$y - 0.2}] [expr {$far + 0.25}] [expr {$y + 0.2}]
+
+        # Feed the second inverter
+        set next [expr {$x + 2.2}]
+        rect m2 [expr {$x + 0.07}] [expr {$ym - 0.15}] [expr {$x + 1.33}] [expr {$ym + 0.15}]
+        via1 [expr {$x + 1.2}] $ym
+        rect m1 [expr {$x + 1.2}] [expr {$ym - 0.15}] $next [expr {$ym + 0.15}]
+    } else {
+        # Run the gate output up to its lanes
+        set y [lindex $gate_y $bit]
+        rect m2 [expr {$x + 0.07}] $yp [expr {$x + 0.37}] [expr {$y + 0.2}]
+        pad m3 [expr {$x + 0.22}] $y 0.5 0.4
+        pad via2 [expr {$x + 0.22}] $y 0.28 0.28
+        set left [expr {min([lindex $lanes $bit 0], $x + 0.22)}]
+        set right [expr {max([lindex $lanes $bit end], $x + 0.22)}]
+        rect m3 [expr {$left - 0.25}] [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
+    }
+}
+
+# Draw the driver rails
+rect m1 -6.6 [expr {$yp + 1.19}] 6.6 [expr {$yp + 1.42}]
+pin VDD metal1 -1 [expr {$yp + 1.19}] 1 [expr {$yp + 1.42}]
+rect m1 [expr {-$trunk - 0.3}] [expr {$yn - 1.07}] [expr {$trunk + 0.3}] [expr {$yn - 0.84}]
+pin VSS metal1 -1 [expr {$yn - 1.07}] 1 [expr {$yn - 0.84}]
+
+# Draw ground trunks on metal2 at both sides
+set rows {}
+for {set bit 0} {$bit < 3} {incr bit} {
+    lappend rows [expr {$base + [lindex $lengths $bit] + 2.0}]
+}
+foreach s {-1 1} {
+    set x [expr {$s * $trunk}]
+    rect m2 [expr {$x - 0.3}] [expr {$base - 2.0}] [expr {$x + 0.3}] [expr {[lindex $rows 0] - 1.6}]
+    via1 $x [expr {$yn - 0.955}]
+    via1 $x [expr {$base - 1.6475}]
+}
+rect m1 [expr {-$trunk - 0.3}] [expr {$base - 1.7625}] [expr {$trunk + 0.3}] [expr {$base - 1.5325}]
+
+# Draw the bank bits
+for {set bit 0} {$bit < 3} {incr bit} {
+    set n [lindex $fingers $bit]
+    set len [lindex $lengths $bit]
+    set y [lindex $rows $bit]
+    set half [expr {$n * 0.24}]
+    set xs [expr {$half + 0.855}]
+    set xp [expr {$xs + $half + 1.93}]
+    set xr [lindex $rx $bit]
+    set w [lindex $sides $bit]
+    set h [expr {$w + 0.4}]
+
+    foreach s {-1 1} tag {a b} {
+        # Place a switch half with its outer columns on its own plate
+        set xc [expr {$s * $xs}]
+        device sky130_fd_pr__nfet_01v8 sw$bit$tag $xc $y "w 2 l 0.15 nf $n viagb 100"
+        for {set i 0} {$i <= $n} {incr i} {
+            set xcol [expr {$xc + ($i - $n / 2) * 0.48}]
+            if {($i % 2 == 0) == ($s < 0)} {
+                via1 $xcol [expr {$y + 0.7}]
+            } else {
+                via1 $xcol [expr {$y - 0.7}]
+            }
+        }
+
+        # Place the plate pull-down
+        set xd [expr {$s * $xp}]
+        device sky130_fd_pr__nfet_01v8 pd$bit$tag $xd [expr {$y + 0.155}] {w 1 l 0.15 nf 1 botc 0 viagb 100}
+        set inner [expr {$xd - $s * 0.22}]
+        set outer [expr {$xd + $s * 0.22}]
+        stack $inner $y 0 2
+        rect m1 [expr {$outer - 0.115}] [expr {$y - 1.0}] [expr {$outer + 0.115}] [expr {$y - 0.45}]
+        rect m1 [expr {$xd - 0.145}] [expr {$y + 0.66}] [expr {$xd + 0.145}] [expr {$y + 1.39}]
+        rect m1 [expr {$xd - 0.765}] [expr {$y - 1.9}] [expr {$xd + 0.765}] [expr {$y - 0.9}]
+
+        # Run the bias resistor from the drivers up to this plate
+        set xx [expr {$s * $xr}]
+        device sky130_fd_pr__res_high_po_0p35 r$bit$tag $xx [expr {$base + $len / 2.0 + 1.0}] "l $len viagb 100"
+        stack $xx $y 0 2
+        stack $xx [expr {$base + [lindex $level $bit]}] 0 2
+
+        # Place the MIM and wire its plate on metal3 to the switch
+        set x1 [expr {$edge - $w - 1.86}]
+        mim c$bit$tag [expr {$s > 0 ? $x1 : -$edge}] [expr {$y - $h / 2.0}] $w $w [expr {$s > 0}]
+        if {$s > 0} {
+            rect m3 0.6 [expr {$y - 1.0}] [expr {$x1 + 1.0}] [expr {$y + 1.0}]
+            rect m4 [expr {$edge - 2.0}] [expr {$y - $h / 2.0 + 0.4}] $bus [expr {$y + $h / 2.0 - 0.4}]
+        } else {
+            rect m3 [expr {-$x1 - 1.0}] [expr {$y - 1.0}] -0.6 [expr {$y + 1.0}]
+            rect m4 [expr {-$bus}] [expr {$y - $h / 2.0 + 0.4}] [expr {2.0 - $edge}] [expr {$y + $h / 2.0 - 0.4}]
+        }
+
+        # Drop the plate strap into the plate wire
+        set off [expr {$s > 0 ? -0.7 : 0.7}]
+        pad via2 $xc [expr {$y + $off}] [expr {2 * $half}] 0.28
+    }
+
+    # Strap a above and b below, and the gates at both finger ends
+    set wide [expr {$xs + $half + 0.13}]
+    rect m2 [expr {-$wide}] [expr {$y + 0.45}] $wide [expr {$y + 0.95}]
+    rect m2 [expr {-$wide}] [expr {$y - 0.95}] $wide [expr {$y - 0.45}]
+    rect m1 [expr {-$xp - 0.145}] [expr {$y + 1.16}] [expr {$xp + 0.145}] [expr {$y + 1.39}]
+    rect m1 [expr {-$wide}] [expr {$y - 1.39}] $wide [expr {$y - 1.16}]
+    rect m1 -0.1 [expr {$y - 1.39}] 0.1 [expr {$y + 1.39}]
+
+    # Strap the row ground to the trunks
+    rect m1 [expr {-$trunk - 0.3}] [expr {$y - 1.9}] [expr {$trunk + 0.3}] [expr {$y - 1.67}]
+    via1 [expr {-$trunk}] [expr {$y - 1.785}]
+    via1 $trunk [expr {$y - 1.785}]
+
+    # Bring the gate lanes up on metal4 from the drivers
+    foreach lane [lindex $lanes $bit] {
+        set top [expr {$y + 1.65}]
+        rect m1 [expr {$lane - 0.2}] [expr {$y + 1.16}] [expr {$lane + 0.2}] [expr {$top + 0.25}]
+        stack $lane $top 0 3
+        stack $lane [lindex $gate_y $bit] 2 3
+        if {$bit > 0} {
+            rect m4 [expr {$lane - 0.25}] [lindex $gate_y $bit] [expr {$lane + 0.25}] $top
+        }
+    }
+}
+
+# Place the fixed MIM as two halves with top plates on opposite tank nodes
+set lower 40.0
+set upper 50.0
+set fw 16.8
+set fl 8.4
+set fx [expr {($fw + 1.86) / 2.0}]
+mim cfixa [expr {-$fx}] $upper $fw $fl 0
+mim cfixb [expr {-$fx}] $lower $fw $fl 1
+set ua [expr {$upper + $fl / 2.0 - 1.5}]
+set ub [expr {$upper + $fl / 2.0 + 1.9}]
+rect m4 [expr {-$bus}] $ua [expr {-$fx + 1.0}] $ub
+rect m4 [expr {$fx - 0.5}] $ua $bus $ub
+set la [expr {$lower + $fl / 2.0 - 1.5}]
+set lb [expr {$lower + $fl / 2.0 + 1.9}]
+rect m4 [expr {-$bus}] $la [expr {-$fx + 0.5}] $lb
+rect m4 [expr {$fx - 1.0}] $la $bus $lb
+
+# Pass the bit 0 gate under the fixed MIM on metal2
+set y0 [lindex $rows 0]
+set under [expr {$lower - 1.5}]
+set over [expr {$upper + $fl + 1.9}]
+rect m4 -0.25 [lindex $gate_y 0] 0.25 $under
+stack 0 $under 1 3
+rect m2 -0.25 $under 0.25 $over
+stack 0 $over 1 3
+rect m4 -0.25 $over 0.25 [expr {$y0 + 1.65}]
+
+# Draw the tank buses on metal4
+set ybot [expr {[lindex $rows 2] - ([lindex $sides 2] + 0.4) / 2.0 + 0.4}]
+set ytop [expr {$y0 + ([lindex $sides 0] + 0.4) / 2.0 - 0.4}]
+rect m4 [expr {-$bus}] $ybot [expr {-$edge - 0.3}] $ytop
+rect m4 [expr {$edge + 0.3}] $ybot $bus $ytop
+pin LOP metal4 [expr {-$bus}] 30 [expr {-$edge - 0.3}] 32
+pin LON metal4 [expr {$edge + 0.3}] 30 $bus 32
+
+# Name the cell and write it out
+cellname rename (UNNAMED) freq_bank
+puts "freq_bank: writing build/layout/freq_bank.gds"
+gds write build/layout/freq_bank.gds
+quit -noprompt

@@ -1,0 +1,280 @@
+# tail_dac layout
+
+drc off
+load tail_dac
+set cuts {}
+
+# Paint helpers, coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Contacts are painted last, so that wires painted later cannot overwrite them
+proc cut {layer x y w h} {
+    lappend ::cuts [list $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]]
+}
+
+proc device {name type w l nf x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf topc 1 botc 0 guard 1
+}
+
+# Tie a ring edge to the metal below it through an mcon and a via1
+proc ring_tie {x ring_y rail_y} {
+    rect m1 [expr {$x - 0.45}] [expr {$rail_y - 0.3}] [expr {$x + 0.45}] [expr {$ring_y + 0.145}]
+    cut mcon $x $ring_y 0.7 0.17
+    cut via1 $x $rail_y 0.6 0.4
+}
+
+# Unit array: pairs of 20 um fingers on a shared drain
+# Five rows of 13 pairs are placed, bottom row first, each in its own guard ring.
+# Neighbouring rows share a ring edge. A slot holds the base (b), a bit (0 to 3) or a dummy (x).
+# Dummies are tied to VSS. Every bit has its centroid on the centre pair, which holds the LSB.
+set rows {
+    {x x x x x x x x x x x x x}
+    {x x b 3 b 2 b 3 b 3 b x x}
+    {x b 3 b 2 1 0 1 2 b 3 b x}
+    {x x b 3 b 3 b 2 b 3 b x x}
+    {x x x x x x x x x x x x x}
+}
+
+# Finger pitch, first strip and ring edge as the kit's generator draws l = 0.5 with top gate contacts
+set pitch 0.79
+set strip0 0.57
+set row_pitch 21.26
+set fingers 26
+set ring_right [expr {$strip0 + $pitch * $fingers + 0.655}]
+
+# Met2 tracks inside a row (centre y) and met3 lines of the channel (centre x)
+set track_y {VSS 1.4 db 4.4 d3 6.4 d2 8.4 d1 10.4 d0 12.4 VSS_top 19.0}
+set line_x {NBIAS 23.2 db 25.2 d3 27.2 d2 29.2 d1 31.2 d0 33.2 TAIL 35.2}
+set west_vss -2.3
+set channel_y1 5.0
+set channel_y2 85.5
+
+proc strip_x {k} {
+    return [expr {$::strip0 + $::pitch * $k}]
+}
+
+proc array_row {r slots} {
+    set y [expr {$r * $::row_pitch}]
+    device row$r nfet 20 0.5 $::fingers 0 $y
+
+    # Run the VSS tracks from the west VSS line across both ring sides
+    foreach net {VSS VSS_top} {
+        set ty [expr {$y + [dict get $::track_y $net]}]
+        rect m2 [expr {$::west_vss - 0.7}] [expr {$ty - 0.5}] [expr {$::ring_right + 0.2}] [expr {$ty + 0.5}]
+        cut via2 $::west_vss $ty 0.6 0.6
+        foreach ring_x [list 0.0 [expr {$::ring_right - 0.085}]] {
+            rect m1 [expr {$ring_x - 0.16}] [expr {$ty - 0.4}] [expr {$ring_x + 0.16}] [expr {$ty + 0.4}]
+            cut mcon $ring_x $ty 0.17 0.6
+            cut via1 $ring_x $ty 0.32 0.6
+        }
+    }
+
+    # Run a track for every bit in the row out to its line in the channel
+    set nets {}
+    foreach slot $slots {
+        if {$slot ne "x"} {lappend nets [expr {$slot eq "b" ? "db" : "d$slot"}]}
+    }
+    foreach net [lsort -unique $nets] {
+        set ty [expr {$y + [dict get $::track_y $net]}]
+        set lx [dict get $::line_x $net]
+        rect m2 0.3 [expr {$ty - 0.5}] [expr {$lx + 0.7}] [expr {$ty + 0.5}]
+        cut via2 $lx $ty 0.6 0.6
+    }
+
+    # Sources to both VSS tracks
+    for {set k 0} {$k <= $::fingers} {incr k 2} {
+        foreach net {VSS VSS_top} {
+            cut via1 [strip_x $k] [expr {$y + [dict get $::track_y $net]}] 0.26 0.7
+        }
+    }
+
+    # Drains to their bit, dummy gates to the ring through li
+    set first ""
+    set last ""
+    for {set p 0} {$p < [llength $slots]} {incr p} {
+        set slot [lindex $slots $p]
+        set k [expr {2 * $p + 1}]
+        if {$slot eq "x"} {
+            foreach net {VSS VSS_top} {
+                cut via1 [strip_x $k] [expr {$y + [dict get $::track_y $net]}] 0.26 0.7
+            }
+            foreach f [list [expr {2 * $p}] [expr {2 * $p + 1}]] {
+                set gx [expr {$::strip0 + $::pitch * $f + 0.145}]
+                rect li $gx [expr {$y + 20.8}] [expr {$gx + 0.5}] [expr {$y + 21.2}]
+            }
+        } else {
+            set net [expr {$slot eq "b" ? "db" : "d$slot"}]
+            cut via1 [strip_x $k] [expr {$y + [dict get $::track_y $net]}] 0.26 0.7
+            if {$first eq ""} {set first [expr {2 * $p}]}
+            set last [expr {2 * $p + 1}]
+        }
+    }
+
+    # Join the active gates and take NBIAS out to its line on met2
+    if {$first ne ""} {
+        set x1 [expr {$::strip0 + $::pitch * $first + 0.165}]
+        set x2 [expr {$::strip0 + $::pitch * $last + 0.625}]
+        rect m1 $x1 [expr {$y + 20.635}] $x2 [expr {$y + 21.05}]
+        set vx [expr {$x2 - 0.23}]
+        set lx [dict get $::line_x NBIAS]
+        rect m2 [expr {$vx - 0.2}] [expr {$y + 20.6}] [expr {$lx + 0.7}] [expr {$y + 21.1}]
+        cut via1 $vx [expr {$y + 20.84}] 0.26 0.3
+        cut via2 $lx [expr {$y + 20.85}] 0.6 0.4
+    }
+}
+
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    array_row $r [lindex $rows $r]
+}
+set array_top [expr {[llength $rows] * $row_pitch}]
+
+# Channel lines and the west VSS line
+foreach {net lx} $line_x {
+    rect m3 [expr {$lx - 0.6}] $channel_y1 [expr {$lx + 0.6}] $channel_y2
+}
+rect m3 [expr {$west_vss - 0.7}] 0.0 [expr {$west_vss + 0.7}] $array_top
+
+# Switches and drivers, one band a bit
+# Band tracks sit in the gaps between the rows' drain tracks, where the channel is free.
+set switch_x 37.5
+set driver_x 47.0
+set east_vdd [expr {$driver_x + 12.5}]
+set east_vss [expr {$driver_x + 14.5}]
+
+# Inverter: nfet on the left, pfet on the right, gate pads level on one bar
+# Returns the gate bar y and the output track y.
+proc inverter {name x y wn wp} {
+    set dn [expr {$wp - $wn + 0.045}]
+    set xp [expr {$x + 2.7}]
+    device ${name}n nfet $wn 0.15 1 $x [expr {$y + $dn}]
+    device ${name}p pfet $wp 0.15 1 $xp $y
+    set gate_y [expr {$y + 0.475 + $wp + 0.32}]
+    set out_y [expr {$y + $dn + 0.475 + $wn / 2.0}]
+
+    # Gates on one met1 bar, drains on one met2 track
+    rect m1 [expr {$x + 0.645}] [expr {$gate_y - 0.115}] [expr {$xp + 0.935}] [expr {$gate_y + 0.115}]
+    rect m2 [expr {$x + 0.44}] [expr {$out_y - 0.15}] [expr {$xp + 0.7}] [expr {$out_y + 0.15}]
+    cut via1 [expr {$x + 0.57}] $out_y 0.26 0.3
+    cut via1 [expr {$xp + 0.57}] $out_y 0.26 0.3
+
+    # Sources to their own rings through li
+    rect li [expr {$x + 0.925}] [expr {$y + $dn}] [expr {$x + 1.095}] [expr {$y + $dn + 0.5}]
+    rect li [expr {$xp + 0.925}] $y [expr {$xp + 1.095}] [expr {$y + 0.5}]
+    return [list $gate_y $out_y]
+}
+
+proc band {bit yb nf wn1 wp1 wn2 wp2 input} {
+    set net [expr {$bit eq "b" ? "db" : "d$bit"}]
+    set xs $::switch_x
+    set xd $::driver_x
+    set ys [expr {$yb + 2.5}]
+    set yd [expr {$yb + 2.4}]
+
+    # Drain switch: even strips on TAIL, odd strips on the bit
+    device sw$bit nfet 3 0.15 $nf $xs $ys
+    set sp [expr {$nf == 1 ? 0.44 : 0.48}]
+    set last_x [expr {$xs + 0.57 + $sp * $nf}]
+    set tail_y [expr {$ys + 1.5}]
+    set bit_y [expr {$ys + 3.05}]
+    set tail_x [dict get $::line_x TAIL]
+    set bit_x [dict get $::line_x $net]
+    rect m2 [expr {$tail_x - 0.7}] [expr {$tail_y - 0.3}] [expr {$last_x + 0.13}] [expr {$tail_y + 0.3}]
+    rect m2 [expr {$bit_x - 0.7}] [expr {$bit_y - 0.3}] [expr {$last_x + 0.13}] [expr {$bit_y + 0.3}]
+    cut via2 $tail_x $tail_y 0.6 0.5
+    cut via2 $bit_x $bit_y 0.6 0.5
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$xs + 0.57 + $sp * $k}]
+        cut via1 $sx [expr {$k % 2 == 0 ? $tail_y : $bit_y}] 0.26 0.4
+    }
+
+    # Two inverters, the second one nearer the switch
+    lassign [inverter drv${bit}b $xd $yd $wn2 $wp2] gate2_y out2_y
+    lassign [inverter drv${bit}a [expr {$xd + 6.0}] $yd $wn1 $wp1] gate1_y out1_y
+
+    # Switch gate bars, top and bottom, on one column east of the switch
+    set gx [expr {$last_x + 0.52}]
+    if {$nf == 1} {
+        set top_y [expr {$ys + 3.75}]
+        set bottom_y [expr {$out2_y - 0.3}]
+    } else {
+        set top_y [expr {$ys + 4.06}]
+        set bottom_y [expr {$ys + 0.51}]
+        rect m1 [expr {$xs + 0.665}] [expr {$bottom_y - 0.115}] [expr {$gx + 0.2}] [expr {$bottom_y + 0.115}]
+    }
+    rect m1 [expr {$xs + 0.645}] [expr {$top_y - 0.115}] [expr {$gx + 0.2}] [expr {$top_y + 0.115}]
+    rect m1 [expr {$gx - 0.2}] [expr {$bottom_y - 0.115}] [expr {$gx + 0.2}] [expr {$top_y + 0.115}]
+
+    # Second inverter out to the switch gate
+    rect m2 [expr {$gx - 0.2}] [expr {$out2_y - 0.15}] [expr {$xd + 0.7}] [expr {$out2_y + 0.15}]
+    cut via1 $gx $out2_y 0.26 0.3
+
+    # First inverter out to the second inverter's gate bar
+    set jx [expr {$xd + 5.2}]
+    rect m2 [expr {$jx - 0.2}] [expr {$out1_y - 0.15}] [expr {$xd + 6.7}] [expr {$out1_y + 0.15}]
+    rect m2 [expr {$jx - 0.2}] [expr {$out1_y - 0.15}] [expr {$jx + 0.2}] [expr {$gate2_y + 0.2}]
+    rect m1 [expr {$xd + 3.5}] [expr {$gate2_y - 0.115}] [expr {$jx + 0.2}] [expr {$gate2_y + 0.115}]
+    rect m1 [expr {$jx - 0.2}] [expr {$gate2_y - 0.2}] [expr {$jx + 0.2}] [expr {$gate2_y + 0.2}]
+    cut via1 $jx $gate2_y 0.26 0.26
+
+    # Logic input on the first gate bar
+    rect m1 [expr {$xd + 9.6}] [expr {$gate1_y - 0.115}] [expr {$xd + 10.4}] [expr {$gate1_y + 0.3}]
+    box [expr {$xd + 10.0}]um ${gate1_y}um [expr {$xd + 10.0}]um ${gate1_y}um
+    label $input c m1
+    port make
+
+    # Rails: VSS to the switch ring and the nfet rings, VDD to the pfet rings
+    rect m2 [expr {$xs}] $yb [expr {$::east_vss + 0.7}] [expr {$yb + 0.6}]
+    rect m2 [expr {$xd - 0.5}] [expr {$yb + 0.9}] [expr {$::east_vdd + 0.7}] [expr {$yb + 1.5}]
+    cut via2 $::east_vss [expr {$yb + 0.3}] 0.6 0.4
+    cut via2 $::east_vdd [expr {$yb + 1.2}] 0.6 0.4
+    ring_tie [expr {$xs + 1.0}] $ys [expr {$yb + 0.3}]
+    foreach {x wn wp} [list $xd $wn2 $wp2 [expr {$xd + 6.0}] $wn1 $wp1] {
+        set dn [expr {$wp - $wn + 0.045}]
+        ring_tie [expr {$x + 0.8}] [expr {$yd + $dn}] [expr {$yb + 0.3}]
+        ring_tie [expr {$x + 3.5}] $yd [expr {$yb + 1.2}]
+    }
+}
+
+# EN drives the base switch, whose 14-finger gate has the larger second inverter
+band b 16.0 14 0.65 1.3 1 2 EN
+band 3 31.0 8 0.65 1.3 0.65 1.3 B3
+band 2 39.0 4 0.65 1.3 0.65 1.3 B2
+band 1 52.0 2 0.65 1.3 0.65 1.3 B1
+band 0 60.0 1 0.65 1.3 0.65 1.3 B0
+
+# East supply lines, and the VSS strap across the bottom dummy row back to the west line
+rect m3 [expr {$east_vdd - 0.6}] 16.0 [expr {$east_vdd + 0.6}] 68.0
+rect m3 [expr {$east_vss - 0.6}] 1.0 [expr {$east_vss + 0.6}] 68.0
+rect m3 [expr {$west_vss - 0.7}] 1.0 [expr {$east_vss + 0.6}] 2.6
+
+# Contacts, each with its metal grown round it first
+set margins {mcon {m1 0.06} via1 {m1 0.04 m2 0.04} via2 {m2 0.05 m3 0.03}}
+foreach c $cuts {
+    lassign $c layer x1 y1 x2 y2
+    foreach {metal grow} [dict get $margins $layer] {
+        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+}
+foreach c $cuts {
+    lassign $c layer x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# Ports on the met3 lines
+foreach {name x y} [list \
+        TAIL [dict get $line_x TAIL] 50.0 \
+        NBIAS [dict get $line_x NBIAS] 50.0 \
+        VSS $west_vss 50.0 \
+        VDD $east_vdd 50.0] {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c m3
+    port make
+}
+
+gds write build/layout/tail_dac.gds
+quit -noprompt
