@@ -3,8 +3,9 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/flex_tank.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png test signoff check rf tail-sweep clean
+.PHONY: all logic layout layout-png test signoff check rf tail-sweep crossings clean
 
 all: logic
 
@@ -35,9 +36,9 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off, every corner
-signoff: logic
-	signoff run $(CONFIG)
+# Whole sign-off of every configuration, every corner; a failed one does not stop the rest
+signoff: logic layout
+	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # Tests, then the whole sign-off
 check: test signoff
@@ -50,6 +51,24 @@ rf: logic
 tail-sweep: logic
 	signoff sim $(CONFIG) tail_sweep --corner tt
 	$(PYTHON) scripts/plot_tail_sweep.py build/signoff/flex_tank.sim.tail_sweep/spec/tail_sweep/tt
+
+# Each block's shortest bench at the crossings outside CI, logs in build/crossings/
+CROSSINGS := ff_hot_low ff_hot_high ss_cold_rc_low ff_cold_rc_high
+CROSSING_BENCHES := bb startup cal_rest noise threshold
+CELL_BENCHES := tail_dac:dac vco_core:vco_start freq_bank:bank mixer_quad:switch_ron
+
+crossings: logic layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/flex_tank.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  done; \
+	  for pair in $(CELL_BENCHES); do \
+	    cell=$${pair%%:*}; bench=$${pair##*:}; \
+	    signoff sim crossings/$$cell.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  done; \
+	done
+	grep -h "^row" build/crossings/*.log
 
 clean:
 	rm -rf build

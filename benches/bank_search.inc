@@ -1,10 +1,8 @@
 * Bank search and LO on the picked code
-* A deck includes this inside its .control block after its own save and stop lines. It sets
-* search_start, segment, settled, run_end, search_mode (0 band centre, 1 low edge, 2 high edge)
-* and vddv as .csparam values, saves v(xdut.lop), v(xdut.lon) and v(tail0) to v(tail3), and drives
-* the bank pins from vbank0 to vbank2. The running VCO is searched in five segments from
-* search_start, and the picked code is left set. The deck's own EN timeline decides what happens
-* between the search and settled (a calibration on the picked code, or nothing).
+* A deck includes this inside its .control block after its own save and stop lines, with
+* search_start, segment, settled, run_end, start_bank, pushing and vddv as .csparam values and
+* search_mode set (0 band centre, 1 low edge, 2 high edge). It saves v(xdut.lop), v(xdut.lon)
+* and v(tail0) to v(tail3) and drives the bank pins from vbank0 to vbank2, set to start_bank.
 
 * Set the pauses
 let search_stop1 = search_start + segment
@@ -22,8 +20,6 @@ stop when time=$&settled
 tran 10p $&run_end 0 10p
 
 * Pick the target
-* The edge targets sit 10 MHz inside the band, because the calibration on a new code moves the
-* tail code by a step or two and the LO by 5 to 10 MHz.
 let band_low = 2.40e9
 let band_high = 2.48e9
 let band_centre = 2.44e9
@@ -92,14 +88,22 @@ foreach side 0 1
   echo bank search: code $&trial at $&side_lo Hz
 end
 
+* Predict each code's LO after its own calibration
+* Calibrating on a code other than the one held during the search moves the tail code, and the LO
+* by 4 to 10 MHz per bank step, up for a lower code. The deck sets pushing
+* to 0 where the tail code is forced.
+let predicted0 = search_lo0 + pushing * (start_bank - code_above)
+let predicted1 = search_lo1 + pushing * (start_bank - code_above - 1)
+let guard = 5e6
+let above_in_band = (predicted0 ge band_low + guard) and (predicted0 le band_high - guard)
+let below_in_band = (predicted1 ge band_low + guard) and (predicted1 le band_high - guard)
+
 * Choose between them
 * The low edge prefers the upper code, the lowest LO above its target, and the high edge the
 * lower code. Otherwise, or where the preferred code is out of band, the code nearer the band
 * centre is taken.
-let above_in_band = (search_lo0 ge band_low) and (search_lo0 le band_high)
-let below_in_band = (search_lo1 ge band_low) and (search_lo1 le band_high)
 let bank_code = code_above
-if abs(search_lo1 - band_centre) lt abs(search_lo0 - band_centre)
+if abs(predicted1 - band_centre) lt abs(predicted0 - band_centre)
   let bank_code = code_above + 1
 end
 if (search_mode eq 1) and above_in_band
@@ -114,6 +118,7 @@ end
 if (search_mode eq 2) and (not below_in_band) and above_in_band
   let bank_code = code_above
 end
+echo bank search: picked code $&bank_code
 
 * Set the picked code and run to the settled point
 let bank_bit2 = floor(bank_code / 4)

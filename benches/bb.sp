@@ -19,11 +19,11 @@ rtn srcn rfn {rtank/2}
 
 * Conducting switches of the quad, gates at VG plus the overdrive
 vgate gate vg dc {overdrive}
-xswp rfp gate ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
-xswn rfn gate ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
+xswp rfp gate ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=38 ps=50.6
+xswn rfn gate ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=38 ps=50.6
 * Off switches load the IF nodes with their junctions
-xoffp rfn vcm ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
-xoffn rfp vcm ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.2 as=5.2 pd=40 ps=40
+xoffp rfn vcm ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=38 ps=50.6
+xoffn rfp vcm ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=38 ps=50.6
 
 xdut ifp ifn bbp bbn pbias vcm en vdd 0 bb_amp
 cbbp bbp 0 0.5p

@@ -29,7 +29,7 @@ adac [dt0 dt1 dt2 dt3 ddone] [tail0 tail1 tail2 tail3 done] logic_out
 
 rsp rfp 0 25
 rsn rfn 0 25
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 
@@ -38,6 +38,8 @@ ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
 ikick2 xdut.lop xdut.lon pulse(0 50n 551n 10p 10p 0.2n 1)
 
 .csparam vddv={vdd}
+.csparam start_bank=3
+.csparam pushing=7e6
 .csparam search_start={t_search}
 .csparam segment={t_segment}
 .csparam settled={t_settled}

@@ -3,7 +3,7 @@
 
 .param vdd=1.8
 .param small=1m large=17.78m
-.param t_search=360n t_segment=30n t_settled=930n t_small=950n t_large=1200n t_end=1400n
+.param t_search=360n t_segment=30n t_settled=930n t_small=950n t_large=1200n t_end=1420n
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -35,7 +35,7 @@ brfn rfn_src 0 v = -v(level) * sin(6.283185307 * v(ftone) * time)
 rsp rfp_src rfp 25
 rsn rfn_src rfn 25
 
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 
@@ -43,6 +43,8 @@ ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
 ikick2 xdut.lop xdut.lon pulse(0 2m 556n 50p 50p 0.2n 1)
 
 .csparam vddv={vdd}
+.csparam start_bank=3
+.csparam pushing=7e6
 .csparam search_start={t_search}
 .csparam segment={t_segment}
 .csparam settled={t_settled}

@@ -3,15 +3,16 @@
 
 .param vdd=1.8 edge_ghz=2.40
 .param amp=1m
-* Timeline (ns): first calibration on bank 3 from EN at 1.5, bank search 360 to 600 on the held code,
-* EN low, second calibration on the picked bank from 651.5, search of that bank and its neighbours
-* 1010 to 1100 on the new held code, EN low, measured calibration from 1151.5 (1 ns after a clock edge),
-* DONE near 1500.5, tone retuned at 1530, tone off at 1800, S11 probe windows after it
+* Timeline (ns): first calibration on bank 3 from EN at 1.5, bank search 360 to 510 on the held code,
+* EN low, measured calibration on the picked code from 551.5 (1 ns after a clock edge), DONE near
+* 900.5, tone 10 MHz from the LO from 930, tone at the band edge from 1180, S11 probe windows after 1390
 .param t_search=360n t_segment=30n t_settled=930n
-.param t_edge=1160n t_edge_window=1170n t_tone_off=1370n
-.param t_probe1=1385n t_step=1445n t_probe2=1460n t_end=1520n
+.param t_edge=1180n t_edge_window=1190n t_tone_off=1390n
+.param t_probe1=1405n t_step=1465n t_probe2=1480n t_end=1540n
 .csparam edge={edge_ghz}
 .csparam vddv={vdd}
+.csparam start_bank=3
+.csparam pushing=7e6
 .csparam source_amplitude={amp}
 .csparam search_start={t_search}
 .csparam segment={t_segment}
@@ -55,7 +56,7 @@ adac [dt0 dt1 dt2 dt3 ddone] [tail0 tail1 tail2 tail3 done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * Device under test
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 

@@ -30,10 +30,13 @@ vtail3 tail3 0 dc 0
 rsp rfp 0 25
 rsn rfn 0 25
 
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 ccmp cmp 0 10f
+
+* No logic: DONE held low, so the comparator stays armed while EN is high
+vdone done 0 0
 
 * Kicks: 2 mA for the search, then 10 uV (50 nA for 0.2 ns into about 1 pF) for each start
 ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
@@ -41,6 +44,8 @@ ikick2 xdut.lop xdut.lon pulse(0 50n 303n 10p 10p 0.2n 1)
 ikick3 xdut.lop xdut.lon pulse(0 50n 453n 10p 10p 0.2n 1)
 
 .csparam vddv={vdd}
+.csparam start_bank=3
+.csparam pushing=0
 .csparam search_start={t_search}
 .csparam segment={t_segment}
 .csparam settled={t_settled}

@@ -8,9 +8,9 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* NBIAS from a diode of ten units at 100 uA, as in the bias cell
+* NBIAS from a diode of ten units at 100 uA, drawn as one 40 um finger like a DAC unit
 iref vdd nbias 100u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * Code from one swept source, one bit a line
 vcode code 0 dc 0

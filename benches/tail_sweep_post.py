@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure
 
-SWEEP_START, SWEEP_STEP = 20e-9, 60e-9
-GAIN_START, GAIN_STEP, GAIN_CODES = 980e-9, 260e-9, (0, 5, 10, 15)
+SWEEP_START, SWEEP_STEP = 200e-9, 60e-9
+GAIN_START, GAIN_STEP, GAIN_CODES = 1160e-9, 260e-9, (0, 5, 10, 15)
 
 
 def main():

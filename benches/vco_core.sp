@@ -10,10 +10,10 @@ vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 10n 0 10.1n {vdd})
 iref vdd nbias 100u
 
-* Tail mirror: ten units as diode, 140 units as the 1.4 mA base, switched in the drain
-xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbase base nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 m=140 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswitch tail en base 0 sky130_fd_pr__nfet_01v8 l=0.15 w=42 nf=14 ad=6.1 as=6.1 pd=46 ps=46
+* Tail mirror: one 40 um finger as diode, 14 such fingers as the 1.4 mA base, switched in the drain
+xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xbase base nbias 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=560 nf=14 ad=81.2 as=81.2 pd=564 ps=564
+xswitch tail en base 0 sky130_fd_pr__nfet_01v8 l=0.15 w=42 nf=3 ad=9 as=9 pd=57.3 ps=57.3
 
 * Tank
 xcoil lop lon ct coil_vco

@@ -23,7 +23,7 @@ XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF to VDD
 * The tail DAC's drain switches kick about 30 fC into its 5 pF of gates at each code change.
 * A 10 uA diode behind a filter took 300 ns to recover, so the reference runs at ten units here.
 XMPNB NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ five units, 100 uA
-XMNBD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8 $ one DAC finger pair (ten units), so the mirror matches the drawn fingers; 1/gm near 400 ohm
+XMNBD NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one DAC finger (ten units), so the mirror matches the drawn fingers; 1/gm near 400 ohm
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
 * set VCM
@@ -33,7 +33,7 @@ XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF RF return at the 
 
 * set VG from a switch replica
 XMPVG VG PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 20 uA makes VG stiff against the EN step coupled from the gates
-XMREP VG VG VCM VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=4.4 as=4.4 pd=34 ps=34 $ 15 switch fingers, 0.67 uA/um as one finger at 1.3 uA
+XMREP VG VG VCM VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.2 as=5.2 pd=36 ps=36 $ five 6 um switch fingers at 0.67 uA/um, the same finger width as the switches so their threshold tracks
 XCVG VG VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, 0.2 V step at EN recovers in about 15 ns
 
 * add estimated wire loads

@@ -11,7 +11,7 @@
 .include bb_amp.spice
 .include bias.spice
 
-.subckt flex_tank VDD VSS RFP RFN BBP BBN IBIAS VREF CLK EN BANK0 BANK1 BANK2 TAIL0 TAIL1 TAIL2 TAIL3 CMP
+.subckt flex_tank VDD VSS RFP RFN BBP BBN IBIAS VREF CLK EN BANK0 BANK1 BANK2 TAIL0 TAIL1 TAIL2 TAIL3 CMP DONE
 * Receive path
 xmatch RFP RFN XP XN BANK0 BANK1 BANK2 VDD VSS input_match
 xcoil_in XP XN VCM coil_in
@@ -26,7 +26,7 @@ xdac TAILN EN TAIL0 TAIL1 TAIL2 TAIL3 NBIAS VDD VSS tail_dac
 
 * Amplitude detection
 xdet LOP LON VREF DET REF NBIAS EN VDD VSS peak_detector
-xcmp DET REF CLK CMP VDD VSS comparator
+xcmp DET REF CLK EN DONE PBIAS CMP VDD VSS comparator
 
 * Bias
 xbias IBIAS NBIAS PBIAS VCM VG EN VDD VSS bias

@@ -1,11 +1,11 @@
 * Double-balanced passive mixer quad
 
 .subckt mixer_quad RFP RFN IFP IFN LOP LON VG VSS
-* Switches: 36 um, about 75 ohm effective each at tt; wider switches cut the switch noise but load the VCO tank
-xsw_pp RFP gp IFP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 m=1 ad=5.2 as=5.2 pd=40 ps=40
-xsw_nn RFN gp IFN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 m=1 ad=5.2 as=5.2 pd=40 ps=40
-xsw_pn RFP gn IFN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 m=1 ad=5.2 as=5.2 pd=40 ps=40
-xsw_np RFN gn IFP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 m=1 ad=5.2 as=5.2 pd=40 ps=40
+* Switches: 36 um in 6 um fingers, about 70 ohm each at tt; wider switches cut the switch noise but load the VCO tank
+xsw_pp RFP gp IFP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 m=1 ad=5.94 as=7.68 pd=38 ps=50.6
+xsw_nn RFN gp IFN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 m=1 ad=5.94 as=7.68 pd=38 ps=50.6
+xsw_pn RFP gn IFN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 m=1 ad=5.94 as=7.68 pd=38 ps=50.6
+xsw_np RFN gn IFP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 m=1 ad=5.94 as=7.68 pd=38 ps=50.6
 
 * Gate coupling: 1.2 pF is ten times the 120 fF of two switch gates
 xcc_p LOP gp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 m=1

@@ -3,11 +3,12 @@
 .subckt peak_detector LOP LON VREF DET REF NBIAS EN VDD VSS
 
 * Bias divider
-* The VB ratio sets the detection threshold (1.23 V differential peak at tt, 27 C).
+* The VB ratio sets the detection threshold (1.217 V differential peak at tt, 27 C).
 * Near 200 kohm in total keeps the VREF load at 6 uA and the Thevenin resistance low,
 * so the gates recover quickly from the tank DC step at enable.
-XRTOP VREF VB VSS sky130_fd_pr__res_high_po w=0.35 l=64.6
-XRBOT VB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=135.4
+* The 0.7 um width halves the ratio mismatch of the narrow resistors.
+XRTOP VREF VB VSS sky130_fd_pr__res_high_po w=0.7 l=119.84
+XRBOT VB VSS VSS sky130_fd_pr__res_high_po w=0.7 l=280.16
 
 * Gate bias and coupling
 XRBP VB GP VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ 25 kohm, 1.3 ns with the coupling cap
@@ -17,9 +18,10 @@ XCCN GN LON sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Peak followers and replica
 * lvt keeps DET and REF near 0.5 V. L=0.75 trades mismatch against gate load.
+* The replica's gate sits on VREF, so it has four times the area at the followers' W/L.
 XMFP DH GP DET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN DH GN DET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRP DH VREF REF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP DH VREF REF VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Hold capacitors
 XCHD DET VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, settling within 20 ns against ripple

@@ -41,4 +41,40 @@ With the search on the held code, the full run still put the ss_hot low edge at 
 
 Noise figure above 10 dB
 ------------------------
-The noise estimate reads 10.5 dB at tt and 12.0 dB at ss_hot against 10 dB. The amplifier's input noise (4.1 nV/sqrt(Hz) at 1 MHz at tt) is about 70% of the noise factor at tt, because its budget referred the noise to the source's open-circuit voltage instead of its available voltage, which allowed four times too much noise power. The switch resistance (227 ohm differential at tt, 345 ohm at ss_hot, against the 10% of the 700 ohm tank that the plan set) is the next term. Doubling the amplifier's current at the same input width only reached 14.8 dB of gain within the telescopic stack's headroom, so the fix is not made yet and the row stays in signoff/pending.
+The noise estimate read 10.5 dB at tt and 12.0 dB at ss_hot against 10 dB. The amplifier's input noise (4.1 nV/sqrt(Hz) at 1 MHz at tt) was about 70% of the noise factor, because its budget referred the noise to the source's open-circuit voltage instead of its available voltage, which allowed four times too much noise power. Doubling the amplifier's current at the same input width only reached 14.8 dB of gain within the telescopic stack's headroom. The fix has three parts: bb_amp runs 1.6 mA in a 200 um pair with a replica-biased low-Vt cascode (see the next entry), the switches are 36 um instead of 24 um, and the noise bench now estimates at the calibrated in-band point. The estimate then read 9.04 dB at tt on the schematic (noise bench, 2026-12-20).
+
+Amplifier cascode in triode at ss_hot
+-------------------------------------
+With its gates at VSS the bb_amp cascode sat one Vsg above the output, and at ss_hot it had 0.099 V across it against a Vdsat of 0.158 V. A larger current could not be spent on noise, because the output then rose further into the cascode. The cascode is now a low-Vt device whose gate VBC comes from a replica branch at 1/40 of the half current, and the load is about 650 ohm, so that I x RL stays 70 mV below the cascode source less its Vdsat at res high and 85 C. The bb bench prints the cascode margin as the row bb_cascode_margin (0.073 V at ss_hot, scratch run of the bb block during design). The amplifier's gain fell from 16 to 13 dB.
+
+A fixed bank code misled the noise bench
+----------------------------------------
+The noise bench ran bank 4 and tail code 0100 at every corner, which put the LO at 2.29 GHz at ss_hot with the tone 145 MHz away. Widening the switches from 24 to 36 um then seemed to make the estimate worse (10.55 to 10.61 dB), because the wider switches detuned the input match at the wrong frequency. The bench now finds its in-band code and calibrates, like every RF bench, and the wider switches lowered the estimate.
+
+d_cosim voided the noise run
+----------------------------
+After the calibration transient, each .ac and .noise run printed a warning from the co-simulation bridge (mismatched input counts, 3 against 0), and signoff voids a run on any ngspice error or warning of that kind. The noise bench is now a command bench of two decks: the transient with amp_cal finds the bank code, the LO and the switch waveforms, and a second deck without logic runs the .ac and .noise analyses at that code and LO.
+
+Noise transient slowed by its network copies
+--------------------------------------------
+The seven copies of the input network that the estimate interpolates between were part of the circuit in the transient too, so the calibrated transient ran three times slower than the rf bench's. The second deck now holds one copy whose mixer load is stepped with alter.
+
+Extracted core four times slower than the schematic
+---------------------------------------------------
+The first drawings had 2 um fingers and a ring of dummies, so the extracted core had 443 devices (179 in the tail DAC alone, 72 of them dummies) against about 140 on the schematic, and a full rf run took about four times longer. The cells were redrawn with few, wide fingers (the DAC units as 40 um fingers of ten units, the VCO pairs as 8 and 12 um fingers, the switches as 6 and 12 um fingers) and the fewest dummies that the matching needs, which left 172 devices in the four cells.
+
+Tail DAC current 11 to 20% above its reference
+----------------------------------------------
+Once the DAC units were drawn as 20 um fingers, the current at code 0 rose from 1.33 to 1.47 mA at tt and to 1.56 mA at ss_cold, while the reference diode in the bias block was still ten 4 um units. The kit's models have a strong width dependence at L = 0.5 um. The reference diode is now one DAC finger (40 um), which restored 1.32 mA.
+
+Extraction lowered the VCO by 6%
+--------------------------------
+With the core extracted, bank code 2 ran at 2.397 GHz at tt on the base current, against about 2.54 GHz on the schematic, so about 12% more tank capacitance. Most of it is in the frequency bank (about 100 MHz at code 0 on its own bench), with the VCO core's wiring and the mixer's gate coupling adding the rest. The fixed MIM of the bank was cut from two 16.8 x 8.4 um halves to two 13.3 x 8.4 um halves, which put code 2 back at 2.537 GHz at tt (startup bench, 2026-12-20). The bank steps grew to 66 to 71 MHz, still under the 80 MHz band.
+
+Mixer RF nodes loaded by their IF neighbours
+--------------------------------------------
+The first mixer drawing extracted 20 fF on each RF node, 15.5 fF of it coupling to IFP and IFN, where metal1 strips of neighbouring RF and IF diffusions ran side by side. The input match has about 9 fF of margin a side. Metal1 now covers half of each diffusion strip, the RF strips from the top and the IF strips from the bottom, which left 9.2 fF.
+
+Switch threshold replica on other fingers than the switches
+-----------------------------------------------------------
+Once the switches were drawn as 6 um fingers, the replica that sets VG was still made of 2 um fingers, which fall in another size bin of the kit's models and have another threshold. The replica is now five 6 um fingers at the same current density as before.

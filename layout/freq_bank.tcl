@@ -71,8 +71,11 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Set the floorplan (um). The a plates and LOP lie at x < 0, their mirror
 # images b and LON at x > 0, and each bit sits where its bias resistors end.
+# Each switch half keeps an even finger count so that both plates see the
+# same diffusion columns.
 set base 2.5
-set fingers {6 12 24}
+set fingers {2 2 4}
+set finger_w {6 12 12}
 set lengths {60 30 15}
 set sides {7.28 10.35 14.71}
 set lanes {{0} {-1.5 1.5} {-3.0 3.0}}
@@ -81,6 +84,17 @@ set level {0.8 0 -0.8}
 set trunk 21.6
 set edge 39.0
 set bus 41.0
+
+# Lift bit 0 above its resistor ends, clear of the fixed MIM
+set raise {2.0 0 0}
+
+# Size the fixed MIM halves (w by l) and place them above bit 1's gate lanes.
+# Change w first: a longer l brings the upper half's bottom plate (LON) under
+# bit 0's row ground, which loads LON more than LOP.
+set fixed_w 13.3
+set fixed_l 8.4
+set lower 42.6
+set upper [expr {$lower + $fixed_l + 1.6}]
 
 # Draw the drivers, two inverters a bit, nfets under pfets
 set yn [expr {$base + 3.0}]
@@ -145,7 +159,7 @@ pin VSS metal1 -1 [expr {$yn - 1.07}] 1 [expr {$yn - 0.84}]
 # Draw ground trunks on metal2 at both sides
 set rows {}
 for {set bit 0} {$bit < 3} {incr bit} {
-    lappend rows [expr {$base + [lindex $lengths $bit] + 2.0}]
+    lappend rows [expr {$base + [lindex $lengths $bit] + 2.0 + [lindex $raise $bit]}]
 }
 foreach s {-1 1} {
     set x [expr {$s * $trunk}]
@@ -158,6 +172,7 @@ rect m1 [expr {-$trunk - 0.3}] [expr {$base - 1.7625}] [expr {$trunk + 0.3}] [ex
 # Draw the bank bits
 for {set bit 0} {$bit < 3} {incr bit} {
     set n [lindex $fingers $bit]
+    set wf [lindex $finger_w $bit]
     set len [lindex $lengths $bit]
     set y [lindex $rows $bit]
     set half [expr {$n * 0.24}]
@@ -167,10 +182,13 @@ for {set bit 0} {$bit < 3} {incr bit} {
     set w [lindex $sides $bit]
     set h [expr {$w + 0.4}]
 
+    # Move the gate straps and row ground out with the finger ends
+    set d [expr {($wf - 2.0) / 2.0}]
+
     foreach s {-1 1} tag {a b} {
         # Place a switch half with its outer columns on its own plate
         set xc [expr {$s * $xs}]
-        device sky130_fd_pr__nfet_01v8 sw$bit$tag $xc $y "w 2 l 0.15 nf $n viagb 100"
+        device sky130_fd_pr__nfet_01v8 sw$bit$tag $xc $y "w $wf l 0.15 nf $n viagb 100"
         for {set i 0} {$i <= $n} {incr i} {
             set xcol [expr {$xc + ($i - $n / 2) * 0.48}]
             if {($i % 2 == 0) == ($s < 0)} {
@@ -187,13 +205,17 @@ for {set bit 0} {$bit < 3} {incr bit} {
         set outer [expr {$xd + $s * 0.22}]
         stack $inner $y 0 2
         rect m1 [expr {$outer - 0.115}] [expr {$y - 1.0}] [expr {$outer + 0.115}] [expr {$y - 0.45}]
-        rect m1 [expr {$xd - 0.145}] [expr {$y + 0.66}] [expr {$xd + 0.145}] [expr {$y + 1.39}]
-        rect m1 [expr {$xd - 0.765}] [expr {$y - 1.9}] [expr {$xd + 0.765}] [expr {$y - 0.9}]
+        rect m1 [expr {$xd - 0.145}] [expr {$y + 0.66}] [expr {$xd + 0.145}] [expr {$y + 1.39 + $d}]
+        rect m1 [expr {$xd - 0.765}] [expr {$y - 1.9 - $d}] [expr {$xd + 0.765}] [expr {$y - 0.9}]
 
         # Run the bias resistor from the drivers up to this plate
         set xx [expr {$s * $xr}]
         device sky130_fd_pr__res_high_po_0p35 r$bit$tag $xx [expr {$base + $len / 2.0 + 1.0}] "l $len viagb 100"
-        stack $xx $y 0 2
+        set yr [expr {$y - [lindex $raise $bit]}]
+        stack $xx $yr 0 2
+        if {$yr < $y} {
+            rect m3 [expr {$xx - 0.25}] $yr [expr {$xx + 0.25}] $y
+        }
         stack $xx [expr {$base + [lindex $level $bit]}] 0 2
 
         # Place the MIM and wire its plate on metal3 to the switch
@@ -216,19 +238,20 @@ for {set bit 0} {$bit < 3} {incr bit} {
     set wide [expr {$xs + $half + 0.13}]
     rect m2 [expr {-$wide}] [expr {$y + 0.45}] $wide [expr {$y + 0.95}]
     rect m2 [expr {-$wide}] [expr {$y - 0.95}] $wide [expr {$y - 0.45}]
-    rect m1 [expr {-$xp - 0.145}] [expr {$y + 1.16}] [expr {$xp + 0.145}] [expr {$y + 1.39}]
-    rect m1 [expr {-$wide}] [expr {$y - 1.39}] $wide [expr {$y - 1.16}]
-    rect m1 -0.1 [expr {$y - 1.39}] 0.1 [expr {$y + 1.39}]
+    rect m1 [expr {-$xp - 0.145}] [expr {$y + 1.16 + $d}] [expr {$xp + 0.145}] [expr {$y + 1.39 + $d}]
+    rect m1 [expr {-$wide}] [expr {$y - 1.39 - $d}] $wide [expr {$y - 1.16 - $d}]
+    rect m1 -0.1 [expr {$y - 1.39 - $d}] 0.1 [expr {$y + 1.39 + $d}]
 
     # Strap the row ground to the trunks
-    rect m1 [expr {-$trunk - 0.3}] [expr {$y - 1.9}] [expr {$trunk + 0.3}] [expr {$y - 1.67}]
-    via1 [expr {-$trunk}] [expr {$y - 1.785}]
-    via1 $trunk [expr {$y - 1.785}]
+    set ground [expr {$y - 1.785 - $d}]
+    rect m1 [expr {-$trunk - 0.3}] [expr {$ground - 0.115}] [expr {$trunk + 0.3}] [expr {$ground + 0.115}]
+    via1 [expr {-$trunk}] $ground
+    via1 $trunk $ground
 
     # Bring the gate lanes up on metal4 from the drivers
     foreach lane [lindex $lanes $bit] {
-        set top [expr {$y + 1.65}]
-        rect m1 [expr {$lane - 0.2}] [expr {$y + 1.16}] [expr {$lane + 0.2}] [expr {$top + 0.25}]
+        set top [expr {$y + 1.65 + $d}]
+        rect m1 [expr {$lane - 0.2}] [expr {$y + 1.16 + $d}] [expr {$lane + 0.2}] [expr {$top + 0.25}]
         stack $lane $top 0 3
         stack $lane [lindex $gate_y $bit] 2 3
         if {$bit > 0} {
@@ -238,31 +261,28 @@ for {set bit 0} {$bit < 3} {incr bit} {
 }
 
 # Place the fixed MIM as two halves with top plates on opposite tank nodes
-set lower 40.0
-set upper 50.0
-set fw 16.8
-set fl 8.4
-set fx [expr {($fw + 1.86) / 2.0}]
-mim cfixa [expr {-$fx}] $upper $fw $fl 0
-mim cfixb [expr {-$fx}] $lower $fw $fl 1
-set ua [expr {$upper + $fl / 2.0 - 1.5}]
-set ub [expr {$upper + $fl / 2.0 + 1.9}]
+set fx [expr {($fixed_w + 1.86) / 2.0}]
+mim cfixa [expr {-$fx}] $upper $fixed_w $fixed_l 0
+mim cfixb [expr {-$fx}] $lower $fixed_w $fixed_l 1
+set ua [expr {$upper + $fixed_l / 2.0 - 1.5}]
+set ub [expr {$upper + $fixed_l / 2.0 + 1.9}]
 rect m4 [expr {-$bus}] $ua [expr {-$fx + 1.0}] $ub
 rect m4 [expr {$fx - 0.5}] $ua $bus $ub
-set la [expr {$lower + $fl / 2.0 - 1.5}]
-set lb [expr {$lower + $fl / 2.0 + 1.9}]
+set la [expr {$lower + $fixed_l / 2.0 - 1.5}]
+set lb [expr {$lower + $fixed_l / 2.0 + 1.9}]
 rect m4 [expr {-$bus}] $la [expr {-$fx + 0.5}] $lb
 rect m4 [expr {$fx - 1.0}] $la $bus $lb
 
 # Pass the bit 0 gate under the fixed MIM on metal2
 set y0 [lindex $rows 0]
 set under [expr {$lower - 1.5}]
-set over [expr {$upper + $fl + 1.9}]
+set over [expr {$upper + $fixed_l + 1.9}]
 rect m4 -0.25 [lindex $gate_y 0] 0.25 $under
 stack 0 $under 1 3
 rect m2 -0.25 $under 0.25 $over
 stack 0 $over 1 3
-rect m4 -0.25 $over 0.25 [expr {$y0 + 1.65}]
+set d0 [expr {([lindex $finger_w 0] - 2.0) / 2.0}]
+rect m4 -0.25 $over 0.25 [expr {$y0 + 1.65 + $d0}]
 
 # Draw the tank buses on metal4
 set ybot [expr {[lindex $rows 2] - ([lindex $sides 2] + 0.4) / 2.0 + 0.4}]

@@ -28,43 +28,67 @@ proc ring_tie {x ring_y rail_y} {
     cut via1 $x $rail_y 0.6 0.4
 }
 
-# Unit array: pairs of 20 um fingers on a shared drain
-# Five rows of 13 pairs are placed, bottom row first, each in its own guard ring.
-# Neighbouring rows share a ring edge. A slot holds the base (b), a bit (0 to 3) or a dummy (x).
-# Dummies are tied to VSS. Every bit has its centroid on the centre pair, which holds the LSB.
-set rows {
-    {x x x x x x x x x x x x x}
-    {x x b 3 b 2 b 3 b 3 b x x}
-    {x b 3 b 2 1 0 1 2 b 3 b x}
-    {x x b 3 b 3 b 2 b 3 b x x}
-    {x x x x x x x x x x x x x}
-}
+# Unit array: one row of 40 um fingers in a guard ring
+# A slot holds a base finger (b), a bit finger (0 to 3) or a dummy (x). Neighbouring fingers share a
+# diffusion strip, so fingers of one bit come in pairs on a common drain. The two B1 fingers sit on the
+# row's centre, and the lone LSB finger shares its drain with the dummy beside it, whose gate holds it off.
+# Every bit has its centroid within two fingers of the centre, and B1 to B3 are mirrored about it.
+set row {x b b 3 3 b b 2 2 b b 3 3 b b 1 1 0 x 3 3 b b 2 2 b b 3 3 b b x}
 
 # Finger pitch, first strip and ring edge as the kit's generator draws l = 0.5 with top gate contacts
 set pitch 0.79
 set strip0 0.57
-set row_pitch 21.26
-set fingers 26
+set fingers [llength $row]
 set ring_right [expr {$strip0 + $pitch * $fingers + 0.655}]
+set array_top 41.4
 
-# Met2 tracks inside a row (centre y) and met3 lines of the channel (centre x)
-set track_y {VSS 1.4 db 4.4 d3 6.4 d2 8.4 d1 10.4 d0 12.4 VSS_top 19.0}
-set line_x {NBIAS 23.2 db 25.2 d3 27.2 d2 29.2 d1 31.2 d0 33.2 TAIL 35.2}
+# Met2 tracks across the row (centre y) and met3 lines of the channel (centre x)
+set track_y {VSS 1.4 db 4.4 d3 6.4 d2 8.4 d1 10.4 d0 12.4 VSS_top 39.0}
+set line_x {}
+set index 0
+foreach net {NBIAS db d3 d2 d1 d0 TAIL} {
+    lappend line_x $net [expr {$ring_right + 1.5 + 2.0 * $index}]
+    incr index
+}
 set west_vss -2.3
-set channel_y1 5.0
-set channel_y2 85.5
+set channel_y1 3.4
 
 proc strip_x {k} {
     return [expr {$::strip0 + $::pitch * $k}]
 }
 
-proc array_row {r slots} {
-    set y [expr {$r * $::row_pitch}]
-    device row$r nfet 20 0.5 $::fingers 0 $y
+proc drain_net {slot} {
+    return [expr {$slot eq "b" ? "db" : "d$slot"}]
+}
+
+# Nets of the diffusion strips, left to right
+# A finger's drain opens on a source strip and closes on the next, and a dummy always ends on VSS.
+proc strip_nets {slots} {
+    set nets [list VSS]
+    foreach slot $slots {
+        set left [lindex $nets end]
+        if {$slot eq "x"} {
+            lappend nets VSS
+        } elseif {$left eq "VSS"} {
+            lappend nets [drain_net $slot]
+        } elseif {$left eq [drain_net $slot]} {
+            lappend nets VSS
+        } else {
+            error "finger of bit $slot beside a drain on $left"
+        }
+    }
+    if {[lindex $nets end] ne "VSS"} {
+        error "row ends on a drain"
+    }
+    return $nets
+}
+
+proc array_row {slots} {
+    device row nfet 40 0.5 $::fingers 0 0
 
     # Run the VSS tracks from the west VSS line across both ring sides
     foreach net {VSS VSS_top} {
-        set ty [expr {$y + [dict get $::track_y $net]}]
+        set ty [dict get $::track_y $net]
         rect m2 [expr {$::west_vss - 0.7}] [expr {$ty - 0.5}] [expr {$::ring_right + 0.2}] [expr {$ty + 0.5}]
         cut via2 $::west_vss $ty 0.6 0.6
         foreach ring_x [list 0.0 [expr {$::ring_right - 0.085}]] {
@@ -74,75 +98,70 @@ proc array_row {r slots} {
         }
     }
 
-    # Run a track for every bit in the row out to its line in the channel
-    set nets {}
-    foreach slot $slots {
-        if {$slot ne "x"} {lappend nets [expr {$slot eq "b" ? "db" : "d$slot"}]}
-    }
-    foreach net [lsort -unique $nets] {
-        set ty [expr {$y + [dict get $::track_y $net]}]
+    # Run a track for every bit out to its line in the channel
+    set strips [strip_nets $slots]
+    foreach net [lsort -unique $strips] {
+        if {$net eq "VSS"} continue
+        set ty [dict get $::track_y $net]
         set lx [dict get $::line_x $net]
         rect m2 0.3 [expr {$ty - 0.5}] [expr {$lx + 0.7}] [expr {$ty + 0.5}]
         cut via2 $lx $ty 0.6 0.6
     }
 
-    # Sources to both VSS tracks
-    for {set k 0} {$k <= $::fingers} {incr k 2} {
-        foreach net {VSS VSS_top} {
-            cut via1 [strip_x $k] [expr {$y + [dict get $::track_y $net]}] 0.26 0.7
+    # Drop every strip onto its track, sources onto both VSS tracks
+    for {set k 0} {$k < [llength $strips]} {incr k} {
+        set net [lindex $strips $k]
+        set nets [expr {$net eq "VSS" ? {VSS VSS_top} : [list $net]}]
+        foreach track $nets {
+            cut via1 [strip_x $k] [dict get $::track_y $track] 0.26 0.7
         }
     }
 
-    # Drains to their bit, dummy gates to the ring through li
+    # Tie dummy gates to the ring through li, and group the active gates into runs
+    set runs {}
     set first ""
-    set last ""
-    for {set p 0} {$p < [llength $slots]} {incr p} {
-        set slot [lindex $slots $p]
-        set k [expr {2 * $p + 1}]
+    for {set f 0} {$f <= [llength $slots]} {incr f} {
+        set slot [expr {$f < [llength $slots] ? [lindex $slots $f] : "x"}]
         if {$slot eq "x"} {
-            foreach net {VSS VSS_top} {
-                cut via1 [strip_x $k] [expr {$y + [dict get $::track_y $net]}] 0.26 0.7
+            if {$first ne ""} {
+                lappend runs [list $first [expr {$f - 1}]]
+                set first ""
             }
-            foreach f [list [expr {2 * $p}] [expr {2 * $p + 1}]] {
+            if {$f < [llength $slots]} {
                 set gx [expr {$::strip0 + $::pitch * $f + 0.145}]
-                rect li $gx [expr {$y + 20.8}] [expr {$gx + 0.5}] [expr {$y + 21.2}]
+                rect li $gx 40.8 [expr {$gx + 0.5}] 41.2
             }
-        } else {
-            set net [expr {$slot eq "b" ? "db" : "d$slot"}]
-            cut via1 [strip_x $k] [expr {$y + [dict get $::track_y $net]}] 0.26 0.7
-            if {$first eq ""} {set first [expr {2 * $p}]}
-            set last [expr {2 * $p + 1}]
+        } elseif {$first eq ""} {
+            set first $f
         }
     }
 
-    # Join the active gates and take NBIAS out to its line on met2
-    if {$first ne ""} {
+    # Strap each run of active gates on met1 and take NBIAS out to its line on met2
+    set lx [dict get $::line_x NBIAS]
+    set west ""
+    foreach run $runs {
+        lassign $run first last
         set x1 [expr {$::strip0 + $::pitch * $first + 0.165}]
         set x2 [expr {$::strip0 + $::pitch * $last + 0.625}]
-        rect m1 $x1 [expr {$y + 20.635}] $x2 [expr {$y + 21.05}]
+        rect m1 $x1 40.635 $x2 41.05
         set vx [expr {$x2 - 0.23}]
-        set lx [dict get $::line_x NBIAS]
-        rect m2 [expr {$vx - 0.2}] [expr {$y + 20.6}] [expr {$lx + 0.7}] [expr {$y + 21.1}]
-        cut via1 $vx [expr {$y + 20.84}] 0.26 0.3
-        cut via2 $lx [expr {$y + 20.85}] 0.6 0.4
+        cut via1 $vx 40.84 0.26 0.3
+        if {$west eq ""} {set west $vx}
     }
+    rect m2 [expr {$west - 0.2}] 40.6 [expr {$lx + 0.7}] 41.1
+    cut via2 $lx 40.85 0.6 0.4
 }
 
-for {set r 0} {$r < [llength $rows]} {incr r} {
-    array_row $r [lindex $rows $r]
-}
-set array_top [expr {[llength $rows] * $row_pitch}]
+array_row $row
 
-# Channel lines and the west VSS line
-foreach {net lx} $line_x {
-    rect m3 [expr {$lx - 0.6}] $channel_y1 [expr {$lx + 0.6}] $channel_y2
-}
+# West VSS line
 rect m3 [expr {$west_vss - 0.7}] 0.0 [expr {$west_vss + 0.7}] $array_top
 
 # Switches and drivers, one band a bit
-# Band tracks sit in the gaps between the rows' drain tracks, where the channel is free.
-set switch_x 37.5
-set driver_x 47.0
+# Bands start above the array's drain tracks, where the channel is free.
+set switch_x [expr {[dict get $line_x TAIL] + 2.3}]
+set driver_x [expr {$switch_x + 5.0}]
+set channel_top $channel_y1
 set east_vdd [expr {$driver_x + 12.5}]
 set east_vss [expr {$driver_x + 14.5}]
 
@@ -168,7 +187,7 @@ proc inverter {name x y wn wp} {
     return [list $gate_y $out_y]
 }
 
-proc band {bit yb nf wn1 wp1 wn2 wp2 input} {
+proc band {bit yb nf width wn1 wp1 wn2 wp2 input} {
     set net [expr {$bit eq "b" ? "db" : "d$bit"}]
     set xs $::switch_x
     set xd $::driver_x
@@ -176,11 +195,13 @@ proc band {bit yb nf wn1 wp1 wn2 wp2 input} {
     set yd [expr {$yb + 2.4}]
 
     # Drain switch: even strips on TAIL, odd strips on the bit
-    device sw$bit nfet 3 0.15 $nf $xs $ys
+    device sw$bit nfet $width 0.15 $nf $xs $ys
     set sp [expr {$nf == 1 ? 0.44 : 0.48}]
     set last_x [expr {$xs + 0.57 + $sp * $nf}]
-    set tail_y [expr {$ys + 1.5}]
-    set bit_y [expr {$ys + 3.05}]
+    # Spread the TAIL and bit tracks over the finger width
+    set tail_y [expr {$ys + 1.5 + 0.3 * ($width - 3)}]
+    set bit_y [expr {$ys + 3.05 + 0.7 * ($width - 3)}]
+    set ::channel_top [expr {max($::channel_top, $bit_y + 0.6)}]
     set tail_x [dict get $::line_x TAIL]
     set bit_x [dict get $::line_x $net]
     rect m2 [expr {$tail_x - 0.7}] [expr {$tail_y - 0.3}] [expr {$last_x + 0.13}] [expr {$tail_y + 0.3}]
@@ -199,10 +220,10 @@ proc band {bit yb nf wn1 wp1 wn2 wp2 input} {
     # Switch gate bars, top and bottom, on one column east of the switch
     set gx [expr {$last_x + 0.52}]
     if {$nf == 1} {
-        set top_y [expr {$ys + 3.75}]
+        set top_y [expr {$ys + $width + 0.75}]
         set bottom_y [expr {$out2_y - 0.3}]
     } else {
-        set top_y [expr {$ys + 4.06}]
+        set top_y [expr {$ys + $width + 1.06}]
         set bottom_y [expr {$ys + 0.51}]
         rect m1 [expr {$xs + 0.665}] [expr {$bottom_y - 0.115}] [expr {$gx + 0.2}] [expr {$bottom_y + 0.115}]
     }
@@ -240,16 +261,22 @@ proc band {bit yb nf wn1 wp1 wn2 wp2 input} {
     }
 }
 
-# EN drives the base switch, whose 14-finger gate has the larger second inverter
-band b 16.0 14 0.65 1.3 1 2 EN
-band 3 31.0 8 0.65 1.3 0.65 1.3 B3
-band 2 39.0 4 0.65 1.3 0.65 1.3 B2
-band 1 52.0 2 0.65 1.3 0.65 1.3 B1
-band 0 60.0 1 0.65 1.3 0.65 1.3 B0
+# EN drives the base switch, whose 42 um gate has the larger second inverter
+band b 14.0 3 14 0.65 1.3 1 2 EN
+band 3 33.0 2 12 0.65 1.3 0.65 1.3 B3
+band 2 50.0 1 12 0.65 1.3 0.65 1.3 B2
+band 1 67.0 1 6 0.65 1.3 0.65 1.3 B1
+band 0 78.0 1 3 0.65 1.3 0.65 1.3 B0
+set band_top 78.0
 
-# East supply lines, and the VSS strap across the bottom dummy row back to the west line
-rect m3 [expr {$east_vdd - 0.6}] 16.0 [expr {$east_vdd + 0.6}] 68.0
-rect m3 [expr {$east_vss - 0.6}] 1.0 [expr {$east_vss + 0.6}] 68.0
+# Channel lines
+foreach {net lx} $line_x {
+    rect m3 [expr {$lx - 0.6}] $channel_y1 [expr {$lx + 0.6}] [expr {$channel_top + 0.5}]
+}
+
+# East supply lines, and the VSS strap across the foot of the array back to the west line
+rect m3 [expr {$east_vdd - 0.6}] 14.0 [expr {$east_vdd + 0.6}] [expr {$band_top + 1.6}]
+rect m3 [expr {$east_vss - 0.6}] 1.0 [expr {$east_vss + 0.6}] [expr {$band_top + 1.6}]
 rect m3 [expr {$west_vss - 0.7}] 1.0 [expr {$east_vss + 0.6}] 2.6
 
 # Contacts, each with its metal grown round it first
@@ -267,9 +294,9 @@ foreach c $cuts {
 
 # Ports on the met3 lines
 foreach {name x y} [list \
-        TAIL [dict get $line_x TAIL] 50.0 \
-        NBIAS [dict get $line_x NBIAS] 50.0 \
-        VSS $west_vss 50.0 \
+        TAIL [dict get $line_x TAIL] 20.0 \
+        NBIAS [dict get $line_x NBIAS] 20.0 \
+        VSS $west_vss 20.0 \
         VDD $east_vdd 50.0] {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c m3

@@ -3,10 +3,10 @@
 load vco_core
 
 # Finger sizes
-set n_w 4
-set n_nf 8
-set p_w 6
-set p_nf 8
+set n_w 8
+set n_nf 4
+set p_w 12
+set p_nf 4
 set gap 0.6
 set trunk 3.0
 
@@ -61,18 +61,25 @@ proc tap_ring {diff cont x1 y1 x2 y2} {
     }
 }
 
+# Strip pitch of a unit
+# The generator draws a single short finger with its contacts nearer the gate than in a multi-finger device.
+proc strip_pitch {fingers pitch single} {
+    return [expr {$fingers == 1 ? $single : $pitch}]
+}
+
 # Place one row of a cross pair, dummy A B B A dummy, centred on x = 0
 # Even diffusion strips are the common source, odd strips the drains.
 # Each unit's gate contacts are strapped in metal1 above and below and
 # joined by a metal3 line that drops onto its gate net's metal2 strap.
-proc pair_row {name device w l nf pitch extra pad_offset ybottom nets} {
+proc pair_row {name device w l nf pitch single extra pad_offset ybottom nets} {
     global gap
     set height_strap [expr {($w - 0.8) / 3.0}]
-    set dummy_nf 2
+    set dummy_nf 1
     set units [list [list dummy $dummy_nf] [list a $nf] [list b $nf] [list b $nf] [list a $nf] [list dummy $dummy_nf]]
     set total [expr {-$gap}]
     foreach unit $units {
-        set total [expr {$total + [lindex $unit 1] * $pitch + $extra + $gap}]
+        set fingers [lindex $unit 1]
+        set total [expr {$total + $fingers * [strip_pitch $fingers $pitch $single] + $extra + $gap}]
     }
     set x [expr {-$total / 2.0}]
 
@@ -91,7 +98,7 @@ proc pair_row {name device w l nf pitch extra pad_offset ybottom nets} {
         set xc [expr {($llx + $urx) / 400.0}]
         set yc [expr {($lly + $ury) / 400.0}]
         set width [expr {($urx - $llx) / 200.0}]
-        if {abs($width - ($fingers * $pitch + $extra)) > 0.01} {
+        if {abs($width - ($fingers * [strip_pitch $fingers $pitch $single] + $extra)) > 0.01} {
             error "unit $index of $name is $width um wide"
         }
         lappend rows [list $role $fingers $xc $yc]
@@ -113,13 +120,24 @@ proc pair_row {name device w l nf pitch extra pad_offset ybottom nets} {
         lassign $row role fingers xc yc
         set drain [dict get $nets drain_$role]
         set gate [dict get $nets gate_$role]
-        set unit_width [expr {$fingers * $pitch + $extra}]
+        set unit_pitch [strip_pitch $fingers $pitch $single]
+        set unit_width [expr {$fingers * $unit_pitch + $extra}]
 
         # Drop each strip onto its strap
-        for {set k 0} {$k <= $fingers} {incr k} {
-            set xs [expr {$xc + ($k - $fingers / 2.0) * $pitch}]
-            set net [expr {$k % 2 ? $drain : [dict get $nets common]}]
-            via12 $xs [dict get $strap_y $net] [expr {$height_strap - 0.2}]
+        # A single finger's strips sit too close for a via each, so they are bridged on metal1 and must share a net.
+        if {$fingers == 1} {
+            if {$drain ne [dict get $nets common]} {
+                error "single finger in $name has its drain off the common strap"
+            }
+            set y [dict get $strap_y $drain]
+            patch metal1 $xc $y [expr {$unit_pitch + 0.23}] [expr {$height_strap - 0.14}]
+            via12 $xc $y [expr {$height_strap - 0.2}]
+        } else {
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set xs [expr {$xc + ($k - $fingers / 2.0) * $unit_pitch}]
+                set net [expr {$k % 2 ? $drain : [dict get $nets common]}]
+                via12 $xs [dict get $strap_y $net] [expr {$height_strap - 0.2}]
+            }
         }
 
         # Strap the gate contacts and tie them to the gate net
@@ -139,14 +157,14 @@ proc pair_row {name device w l nf pitch extra pad_offset ybottom nets} {
 # NMOS cross pair
 set nmos_nets [dict create top LOP common TAIL bottom LON \
     drain_a LOP gate_a LON drain_b LON gate_b LOP drain_dummy TAIL gate_dummy TAIL]
-lassign [pair_row nmos sky130_fd_pr__nfet_01v8_lvt $n_w 0.15 $n_nf 0.48 0.29 0.16 0 $nmos_nets] \
+lassign [pair_row nmos sky130_fd_pr__nfet_01v8_lvt $n_w 0.15 $n_nf 0.48 0.44 0.29 0.16 0 $nmos_nets] \
     n_left n_right n_low n_high n_straps n_strap_height
 
 # PMOS cross pair, above the NMOS row
 set pmos_nets [dict create top LOP common VDD bottom LON \
     drain_a LOP gate_a LON drain_b LON gate_b LOP drain_dummy VDD gate_dummy VDD]
 set p_bottom [expr {$n_high + 5.0}]
-lassign [pair_row pmos sky130_fd_pr__pfet_01v8_lvt $p_w 0.35 $p_nf 0.64 0.65 0.205 $p_bottom $pmos_nets] \
+lassign [pair_row pmos sky130_fd_pr__pfet_01v8_lvt $p_w 0.35 $p_nf 0.64 0.64 0.65 0.205 $p_bottom $pmos_nets] \
     p_left p_right p_low p_high p_straps p_strap_height
 
 # Substrate ring around the NMOS row

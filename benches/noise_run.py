@@ -1,10 +1,17 @@
-"""DSB noise figure estimate from the noise bench's transient and .noise runs."""
+"""DSB noise figure estimate: a calibrated transient, then .noise at its operating point.
+
+ngspice's d_cosim cannot take part in a second analysis, so the transient with amp_cal and the
+.ac and .noise runs are two decks, both built on signoff's header and netlist for the corner.
+"""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
@@ -14,6 +21,46 @@ BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 50.0
 HARMONICS = (1, 3, 5)
 COPIES = range(1, 8)
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+FAILURES = re.compile(r"error|fail|mismatched|abort|not available|no such", re.IGNORECASE)
+
+
+def top_level():
+    # the analog top with its cells left to the netlist, coils kept
+    lines = [f".include {ROOT / 'cells' / 'coils.spice'}"]
+    for line in (ROOT / "cells" / "flex_tank.spice").read_text().splitlines():
+        if not line.lower().startswith(".include"):
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def build_deck(name, replacements):
+    # swap the deck's own include of the top for the corner's header, netlist and top
+    text = (ROOT / "benches" / name).read_text()
+    head = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{top_level()}"
+    text = text.replace(".include ../cells/flex_tank.spice", head, 1)
+    text = text.replace(".include bank_search.inc", f".include {ROOT / 'benches' / 'bank_search.inc'}")
+    text = text.replace("$ROOT", str(ROOT))
+    for old, new in replacements.items():
+        if old not in text:
+            raise ValueError(f"{name} has no '{old}' to set")
+        text = text.replace(old, new, 1)
+    return text
+
+
+def run(folder, name, text):
+    deck = folder / name
+    deck.write_text(text)
+    log = folder / (deck.stem + ".log")
+    print(f"running {deck}", file=sys.stderr)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    problems = [line for line in output.splitlines() if FAILURES.search(line)]
+    if result.returncode != 0 or problems:
+        raise RuntimeError(f"{deck.name} failed (exit {result.returncode}): {problems[:3]}")
+    return output
 
 
 def switch_resistance(folder, t, vgs, threshold, t_start, t_stop, f_lo):
@@ -31,26 +78,33 @@ def switch_resistance(folder, t, vgs, threshold, t_start, t_stop, f_lo):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = os.environ["SIGNOFF_VDD"]
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    log = (folder / "run.log").read_text(errors="replace")
-    tone = measure.logged_value(log, "tone_hz")
-    amplitude = measure.logged_value(log, "source_amplitude")
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+
+    # calibrated transient: bank, LO, duty, overdrive and tank gain
+    tran_log = run(folder, "noise_tran.sp", build_deck("noise_tran.sp", {".param vdd=1.8": f".param vdd={vdd}"}))
+    bank = int(round(measure.logged_value(tran_log, "bank_code")))
+    tone = measure.logged_value(tran_log, "tone_hz")
+    amplitude = measure.logged_value(tran_log, "source_amplitude")
+    start, stop = measure.logged_value(tran_log, "window_start"), measure.logged_value(tran_log, "window_stop")
     w = measure.read_wrdata(folder / "noise_tran.txt")
     t = w["time"]
-    start, stop = measure.logged_value(log, "window_start"), measure.logged_value(log, "window_stop")
-
-    # duty, switch resistance and tank gain with the LO running
     f_lo = measure.lo_frequency(t, w["v(xdut.lop)"], w["v(xdut.lon)"], start, stop)
     threshold = measure.window_mean(t, w["v(xdut.vg)"] - w["v(xdut.vcm)"], start, stop)
     vgs = w["v(xdut.xmixer.gp)"] - np.minimum(w["v(xdut.xp)"], w["v(xdut.ifp)"])
     duty = measure.switch_duty(t, vgs, threshold, start, stop, f_lo)
     # the folding formula holds for duty up to 0.5 only
     folded_duty = min(duty, 0.5)
-    r_switch = 2 * switch_resistance(folder, t, vgs, threshold, start, stop, f_lo)
     tank = w["v(xdut.xp)"] - w["v(xdut.xn)"]
     periods = np.floor((stop - start) * tone)
     tank_amplitude, _ = measure.fit_tone(t, tank, tone, start, periods=periods, extra=(f_lo,))
     tank_gain = tank_amplitude / amplitude
+
+    # tank, switch and amplifier noise at that code and LO
+    settings = {".param vdd=1.8 bank=0 f_lo=2.44e9 f_tone=2.45e9": f".param vdd={vdd} bank={bank} f_lo={f_lo:.6e} f_tone={tone:.6e}"}
+    log = run(folder, "noise_ac.sp", build_deck("noise_ac.sp", settings))
+    r_switch = 2 * switch_resistance(folder, t, vgs, threshold, start, stop, f_lo)
 
     # mixer load: the copy whose .ac tank gain matches the transient one
     loads = np.array([measure.logged_value(log, f"rmix_ohm{copy}") for copy in COPIES])
@@ -75,7 +129,10 @@ def main():
         figures.append(measure.dsb_noise_figure_db(folded_duty, s_tank, s_source[1], r_switch, temperature, s_bb))
     nf = np.interp(np.log(load), np.log(loads), figures)
 
-    print(f"lo_window_ghz = {f_lo / 1e9:.6f}")
+    print(f"bank_code = {bank}")
+    print(f"lo_ghz = {measure.logged_value(tran_log, 'lo_ghz'):.6f}")
+    print(f"tail_code = {int(round(measure.logged_value(tran_log, 'tail_code')))}")
+    print(f"tone_ghz = {tone / 1e9:.6f}")
     print(f"switch_duty = {duty:.4f}")
     print(f"folded_duty = {folded_duty:.4f}")
     print(f"switch_resistance_ohm = {r_switch:.2f}")
