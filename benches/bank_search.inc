@@ -20,6 +20,9 @@ stop when time=$&settled
 tran 10p $&run_end 0 10p
 
 * Pick the target
+* Calibrating on a code other than the one held during the search moves the tail code, and the LO
+* by 4 to 10 MHz per bank step, up for a lower code, so every comparison below uses the LO predicted
+* with pushing per bank step. The deck sets pushing to 0 where the tail code is forced.
 let band_low = 2.40e9
 let band_high = 2.48e9
 let band_centre = 2.44e9
@@ -31,7 +34,7 @@ if search_mode eq 2
   let bank_target = band_high - 10e6
 end
 
-* Keep each bank bit whose LO stays above the target, MSB first
+* Keep each bank bit whose predicted LO stays above the target, MSB first
 * A higher code adds capacitance, so the LO falls as the code rises.
 let bank_code = 0
 let search_step = 0
@@ -55,7 +58,7 @@ foreach bit 4 2 1
   meas tran search_last when vlo=0 rise=21 from=$&segment_start to=$&segment_stop
   let search_lo = 20 / (search_last - search_first)
   echo bank search: code $&trial at $&search_lo Hz
-  if search_lo gt bank_target
+  if search_lo + pushing * (start_bank - trial) gt bank_target
     let bank_code = trial
   end
 end
@@ -89,9 +92,6 @@ foreach side 0 1
 end
 
 * Predict each code's LO after its own calibration
-* Calibrating on a code other than the one held during the search moves the tail code, and the LO
-* by 4 to 10 MHz per bank step, up for a lower code. The deck sets pushing
-* to 0 where the tail code is forced.
 let predicted0 = search_lo0 + pushing * (start_bank - code_above)
 let predicted1 = search_lo1 + pushing * (start_bank - code_above - 1)
 let guard = 5e6

@@ -25,7 +25,7 @@ xswn rfn gate ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=
 xoffp rfn vcm ifp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=38 ps=50.6
 xoffn rfp vcm ifn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=6 ad=5.94 as=7.68 pd=38 ps=50.6
 
-xdut ifp ifn bbp bbn pbias vcm en vdd 0 bb_amp
+xdut ifp ifn bbp bbn pbias en vdd 0 bb_amp
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 

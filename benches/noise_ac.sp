@@ -27,7 +27,7 @@ rload xp xn {rmix1} noisy=0
 
 * Baseband amplifier driven from VCM with no source resistance
 vbbin bbinp vcm dc 0 ac 1
-xbb bbinp vcm bbop bbon pbias vcm vdd vdd 0 bb_amp
+xbb bbinp vcm bbop bbon pbias vdd vdd 0 bb_amp
 cbop bbop 0 0.5p
 cbon bbon 0 0.5p
 

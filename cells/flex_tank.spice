@@ -16,7 +16,7 @@
 xmatch RFP RFN XP XN BANK0 BANK1 BANK2 VDD VSS input_match
 xcoil_in XP XN VCM coil_in
 xmixer XP XN IFP IFN LOP LON VG VSS mixer_quad
-xbb IFP IFN BBP BBN PBIAS VCM EN VDD VSS bb_amp
+xbb IFP IFN BBP BBN PBIAS EN VDD VSS bb_amp
 
 * Oscillator
 xcoil_vco LOP LON LOCT coil_vco

@@ -5,15 +5,15 @@
 * Both were set by an .ac sweep with the mixer's junctions and its switching loss as 790 ohm.
 * The VCO tank is only two thirds MIM, so at the high capacitor corner the input resonance falls
 * about 2% further than the LO, and the best match lies below the resonance. The tank therefore
-* resonates about 3% above the LO at tt, which balances S11 at the two band edges over the corners
-* with the mixer's drawn RF wiring (about 9 fF a side) in place.
-xc1p RFP XP sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 m=1 $ C1 0.89 pF a side, resonance about 3% above the LO on each code
-xc1n RFN XN sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 m=1
-xc2 RFP RFN sky130_fd_pr__cap_mim_m3_1 w=15.83 l=15.83 m=1 $ C2 0.51 pF across the port, best match on code 0
+* resonates above the LO, set by the rf bench so that S11 at the two band edges balances over the
+* corners with the mixer's drawn RF wiring (about 9 fF a side) in place.
+xc1p RFP XP sky130_fd_pr__cap_mim_m3_1 w=20.72 l=20.72 m=1 $ C1 0.87 pF a side, sets the resonance above the LO on each code
+xc1n RFN XN sky130_fd_pr__cap_mim_m3_1 w=20.72 l=20.72 m=1
+xc2 RFP RFN sky130_fd_pr__cap_mim_m3_1 w=15.63 l=15.63 m=1 $ C2 0.50 pF across the port, best match on code 0
 
 * Trim bit 0: 20 fF differential, 5% of the tank like a bank LSB
-xt0p XP a0 sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=1
-xt0n XN b0 sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=1
+xt0p XP a0 sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36 m=1
+xt0n XN b0 sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36 m=1
 xs0 a0 k0g b0 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 m=1 ad=1.2 as=1.2 pd=10 ps=10 $ Q near 30
 xr0a a0 k0b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1 $ 61 kohm bias
 xr0b b0 k0b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1
@@ -21,8 +21,8 @@ xp0a a0 k0g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 
 xp0b b0 k0g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Trim bit 1
-xt1p XP a1 sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 m=1
-xt1n XN b1 sky130_fd_pr__cap_mim_m3_1 w=6.30 l=6.30 m=1
+xt1p XP a1 sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22 m=1
+xt1n XN b1 sky130_fd_pr__cap_mim_m3_1 w=6.22 l=6.22 m=1
 xs1 a1 k1g b1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 m=1 ad=2.3 as=2.3 pd=18 ps=18
 xr1a a1 k1b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1
 xr1b b1 k1b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1
@@ -30,8 +30,8 @@ xp1a a1 k1g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 
 xp1b b1 k1g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Trim bit 2
-xt2p XP a2 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98 m=1
-xt2n XN b2 sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98 m=1
+xt2p XP a2 sky130_fd_pr__cap_mim_m3_1 w=8.87 l=8.87 m=1
+xt2n XN b2 sky130_fd_pr__cap_mim_m3_1 w=8.87 l=8.87 m=1
 xs2 a2 k2g b2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=16 m=1 ad=4.6 as=4.6 pd=36 ps=36
 xr2a a2 k2b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1
 xr2b b2 k2b VSS sky130_fd_pr__res_high_po w=0.35 l=60 m=1

@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The plan did not say how the drawn core is simulated.
      - minor
      - A drawn cell gets its layout key with parasitics "c" and an analog configuration of its own.
-     - Not built yet: no cell is drawn. Listed in signoff/pending.
+     - vco_core, tail_dac, freq_bank and mixer_quad are drawn, each with its own configuration, and flex_tank.toml simulates their capacitance-only extraction. @CELLS@
 
 Second review
 -------------
@@ -115,3 +115,53 @@ Second review
      - serious
      - DONE is valid only for the BANK code present during calibration; EN must be cycled after a BANK change. The rf bench runs this sequence: a first calibration on bank 3, the bank search on the held code, EN low, a calibration on the picked code and a search of it and its neighbours, EN low, and the measured calibration.
      - rf bench sequence at every corner. The logic bench that checks it is not built yet and is listed in signoff/pending.
+
+Third review
+------------
+
+A review of the first full run over the four corners read the netlists, the benches and the waveforms, and reran the noise bench at the codes that the rf bench picks. Its seven findings are kept here with the run that covers each. Figures from the drawn core name the extraction. The signoff run of 2026-12-20 named in this table is the full run of flex_tank.toml with the four core cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R3.1
+     - The nf row missed: 10.2 dB at tt and 11.2 dB at ss_hot at the codes that rf picks. The amplifier's input noise was 69 to 70% of the noise factor.
+     - blocker
+     - bb_amp runs 1.6 mA (was 0.6 mA) in a 200 um pair at L = 0.15, with the headroom freed by R3.6. The switches are 36 um instead of 24 um. The noise bench estimates at its own calibrated in-band point (R3.2). coil_in stays at 9 nH, because the mixer load (about 900 ohm) dominates the tank resistance, so a 12 nH coil gains about 0.4 dB of signal and would need a new match.
+     - nf row at every corner: @NF@
+   * - R3.2
+     - noise, compress, cal_rest and tail_sweep fixed bank 4 at every corner, out of band everywhere.
+     - serious
+     - One control fragment (benches/bank_search.inc), pulled in with .include inside each deck's .control block, searches the three bank bits in three 30 ns segments and measures the two codes either side of the target in two more. It predicts each code's LO after its own calibration from the pushing per bank step. Every RF bench then calibrates through amp_cal in d_cosim on the picked code, and prints lo_ghz, bank_code and tail_code. The noise bench is a command bench of two decks (see doc/failures.rst).
+     - Project rows noise_lo_band, compress_lo_band, cal_rest_lo_band and startup_lo_band, with the locked lo_band: @LO@
+   * - R3.3
+     - Both gain rows measured mid-band, because the tone sat on the inner side of the LO.
+     - serious
+     - The tone sits 10 MHz below the LO in the 2.40 GHz run and 10 MHz above it in the 2.48 GHz run. The rf bench prints tone_ghz with the gain, and edge_gain_db with the tone exactly at 2.40 or 2.48 GHz on the same code (edge_if_mhz gives the IF, with no row).
+     - rf bench log at every corner: @EDGE@
+   * - R3.4
+     - The comparator's 0.5 pF input pair kicked the 0.6 pF hold capacitors by up to 0.39 V, so decisions were taken on an unsettled detector.
+     - serious
+     - A continuous PMOS preamplifier (24/2 pair, 60 kohm loads, gain near 9, 10 uA) isolates the hold capacitors, and the StrongARM hangs on its outputs. The comparator is armed only from EN until DONE, and is held in reset otherwise. The replica follower has four times the followers' area at the same W/L, and the bias divider is 0.7 um wide.
+     - threshold bench, at the decision instant against the settled value: @KICK@ The budget against the 12% window is in the paragraph below the table.
+   * - R3.5
+     - S11 at 2.48 GHz was -8.34 dB at ss_cold, with the match centred below the band, and the drawn mixer adds capacitance at XP and XN.
+     - serious
+     - The input network's capacitors were scaled down twice (C1 0.91 to 0.87 pF a side, C2 and the trim in step), and the mixer's RF strips were redrawn to 9.2 fF a side.
+     - s11 row on the extracted core: @S11@
+   * - R3.6
+     - The bb_amp cascode had 0.099 V across it against a Vdsat of 0.158 V at ss_hot.
+     - serious
+     - The cascode is low-Vt, and its gate comes from a replica: node B carries a fixed share of the load's voltage drop from a resistor of the same kind, and a 1/40 cascode replica puts VBC one Vsg below it, so the pair drains follow the output. The pair's wells are tied to VDD, whose body effect adds about 0.1 V of headroom. The load is about 600 ohm, so I x RL stays within the headroom at res high and 85 C and at the fast hot crossings.
+     - Project rows bb_cascode_margin and bb_pair_margin (at least 0.05 V) at every corner: @BB@
+   * - R3.7
+     - startup ran bank 3 at every corner, in band only at tt, and never bank 7, whose tank resistance is lowest.
+     - minor
+     - The startup bench finds the in-band code on the base current, then starts from a 10 uV kick on that code and on bank 7, and prints the worse as start_ns.
+     - startup row at every corner, extracted core: @START@
