@@ -61,11 +61,13 @@ crossings: logic layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/flex_tank.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    signoff sim crossings/flex_tank.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
 	  done; \
 	  for pair in $(CELL_BENCHES); do \
 	    cell=$${pair%%:*}; bench=$${pair##*:}; \
-	    signoff sim crossings/$$cell.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    signoff sim crossings/$$cell.toml $$bench --corner $$corner --out build/crossings/$$corner.$$cell \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
 	  done; \
 	done
 	grep -h "^row" build/crossings/*.log

@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The plan did not say how the drawn core is simulated.
      - minor
      - A drawn cell gets its layout key with parasitics "c" and an analog configuration of its own.
-     - vco_core, tail_dac, freq_bank and mixer_quad are drawn, each with its own configuration, and flex_tank.toml simulates their capacitance-only extraction. @CELLS@
+     - vco_core, tail_dac, freq_bank and mixer_quad are drawn, each with its own configuration, and flex_tank.toml simulates their capacitance-only extraction. Each of the four configurations ends in SIGNOFF PASS (make signoff on commit 74770ee, 2026-12-20).
 
 Second review
 -------------
@@ -134,34 +134,61 @@ A review of the first full run over the four corners read the netlists, the benc
      - The nf row missed: 10.2 dB at tt and 11.2 dB at ss_hot at the codes that rf picks. The amplifier's input noise was 69 to 70% of the noise factor.
      - blocker
      - bb_amp runs 1.6 mA (was 0.6 mA) in a 200 um pair at L = 0.15, with the headroom freed by R3.6. The switches are 36 um instead of 24 um. The noise bench estimates at its own calibrated in-band point (R3.2). coil_in stays at 9 nH, because the mixer load (about 900 ohm) dominates the tank resistance, so a 12 nH coil gains about 0.4 dB of signal and would need a new match.
-     - nf row at every corner: @NF@
+     - nf row at every corner: 8.70 dB at tt, 9.65 at ss_hot, 8.17 at ss_cold and 7.91 at ff_cold with the core extracted (signoff run of 2026-12-20 on commit 74770ee), and 7.91 to 9.69 dB at the crossings (doc/crossings.rst). ss_hot keeps 0.35 dB of margin. nf_stretch (7 dB) stays missed and printed.
    * - R3.2
      - noise, compress, cal_rest and tail_sweep fixed bank 4 at every corner, out of band everywhere.
      - serious
      - One control fragment (benches/bank_search.inc), pulled in with .include inside each deck's .control block, searches the three bank bits in three 30 ns segments and measures the two codes either side of the target in two more. It predicts each code's LO after its own calibration from the pushing per bank step. Every RF bench then calibrates through amp_cal in d_cosim on the picked code, and prints lo_ghz, bank_code and tail_code. The noise bench is a command bench of two decks (see doc/failures.rst).
-     - Project rows noise_lo_band, compress_lo_band, cal_rest_lo_band and startup_lo_band, with the locked lo_band: @LO@
+     - Project rows noise_lo_band, compress_lo_band, cal_rest_lo_band and startup_lo_band, with the locked lo_band: every RF bench lands between 2.419 and 2.473 GHz after calibration at every corner, on bank codes 2 to 5 (signoff run of 2026-12-20 on commit 74770ee).
    * - R3.3
      - Both gain rows measured mid-band, because the tone sat on the inner side of the LO.
      - serious
      - The tone sits 10 MHz below the LO in the 2.40 GHz run and 10 MHz above it in the 2.48 GHz run. The rf bench prints tone_ghz with the gain, and edge_gain_db with the tone exactly at 2.40 or 2.48 GHz on the same code (edge_if_mhz gives the IF, with no row).
-     - rf bench log at every corner: @EDGE@
+     - rf bench log at every corner: edge_gain_db lies within 0.28 dB of gain_db at every corner and edge, at edge IFs from 6.4 to 73.6 MHz (signoff run of 2026-12-20 on commit 74770ee).
    * - R3.4
      - The comparator's 0.5 pF input pair kicked the 0.6 pF hold capacitors by up to 0.39 V, so decisions were taken on an unsettled detector.
      - serious
      - A continuous PMOS preamplifier (24/2 pair, 60 kohm loads, gain near 9, 10 uA) isolates the hold capacitors, and the StrongARM hangs on its outputs. The comparator is armed only from EN until DONE, and is held in reset otherwise. The replica follower has four times the followers' area at the same W/L, and the bias divider is 0.7 um wide.
-     - threshold bench, at the decision instant against the settled value: @KICK@ The budget against the 12% window is in the paragraph below the table.
+     - threshold bench, at the decision instant against the settled value: the threshold at the decision instant differs from the settled one by at most 1 mV of swing at the four corners (1.217, 1.208, 1.174 and 1.234 V at tt, ss_hot, ss_cold and ff_cold, threshold bench run at each corner during design), and by 0.44 mV on average over the 30 samples at tt. The comparator's input offset sigma is 1.8 mV, the detector's offset 10.1 mV of swing. The budget against the 12% window is in the paragraph below the table.
    * - R3.5
      - S11 at 2.48 GHz was -8.34 dB at ss_cold, with the match centred below the band, and the drawn mixer adds capacitance at XP and XN.
      - serious
      - The input network's capacitors were scaled down twice (C1 0.91 to 0.87 pF a side, C2 and the trim in step), and the mixer's RF strips were redrawn to 9.2 fF a side.
-     - s11 row on the extracted core: @S11@
+     - s11 row on the extracted core: -9.97 dB at tt, -8.24 at ss_hot, -8.15 at ss_cold and -9.43 at ff_cold, worst at 2.48 GHz in each (signoff run of 2026-12-20 on commit 74770ee). The 2.48 GHz side keeps only 0.15 to 0.25 dB of margin at the slow corners.
    * - R3.6
      - The bb_amp cascode had 0.099 V across it against a Vdsat of 0.158 V at ss_hot.
      - serious
      - The cascode is low-Vt, and its gate comes from a replica: node B carries a fixed share of the load's voltage drop from a resistor of the same kind, and a 1/40 cascode replica puts VBC one Vsg below it, so the pair drains follow the output. The pair's wells are tied to VDD, whose body effect adds about 0.1 V of headroom. The load is about 600 ohm, so I x RL stays within the headroom at res high and 85 C and at the fast hot crossings.
-     - Project rows bb_cascode_margin and bb_pair_margin (at least 0.05 V) at every corner: @BB@
+     - Project rows bb_cascode_margin and bb_pair_margin (at least 0.05 V) at every corner: cascode 0.18 to 0.30 V and pair 0.14 to 0.33 V over the four corners (signoff run of 2026-12-20 on commit 74770ee), and 0.119 and 0.083 V at ff_hot_low (doc/crossings.rst).
    * - R3.7
      - startup ran bank 3 at every corner, in band only at tt, and never bank 7, whose tank resistance is lowest.
      - minor
      - The startup bench finds the in-band code on the base current, then starts from a 10 uV kick on that code and on bank 7, and prints the worse as start_ns.
-     - startup row at every corner, extracted core: @START@
+     - startup row at every corner, extracted core: 3.7 to 7.9 ns, bank 7 the slower start at every corner (signoff run of 2026-12-20 on commit 74770ee).
+
+The calibrated swing lies up to one tail step below the detection threshold, and the threshold moves with the corner and with mismatch. Added up against the 12% window (1.056 to 1.344 V), with the threshold bench during design for the corners, the signoff run for the rest:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - Share of 1.2 V
+     - Source
+   * - Lowest corner threshold, 1.174 V at ss_cold
+     - -2.2%
+     - threshold bench at the four corners
+   * - Mismatch, 3 sigma of 30 samples (34.6 mV)
+     - 2.9%
+     - threshold_3sigma row, signoff run on commit 74770ee
+   * - Largest gap from threshold to calibrated swing, 74 mV at ss_cold
+     - 6.2%
+     - rf and cal_rest benches, same run
+   * - Lowest swing so reached, 1.065 V
+     - -11.2%
+     - sum of the three
+   * - Highest corner threshold plus mismatch, 1.269 V
+     - +5.7%
+     - threshold bench and threshold_3sigma row
+
+The low side reaches 11.2% of the 12% at the slowest corner with a 3-sigma part, so it holds with 0.8% to spare. The planned budget gave the detector's temperature residue 1.2% and mismatch 2%, but the corner spread of the threshold (1.174 to 1.234 V) comes mostly from the MIM corner acting on the 50 fF gate coupling of the followers, and the quantisation at ss_cold is larger than planned (6.2% against 3.9%). The calibrated swing through the model with these offsets (amp_mc) is not built yet.

@@ -41,11 +41,11 @@ With the search on the held code, the full run still put the ss_hot low edge at 
 
 Noise figure above 10 dB
 ------------------------
-The noise estimate read 10.5 dB at tt and 12.0 dB at ss_hot against 10 dB. The amplifier's input noise (4.1 nV/sqrt(Hz) at 1 MHz at tt) was about 70% of the noise factor, because its budget referred the noise to the source's open-circuit voltage instead of its available voltage, which allowed four times too much noise power. Doubling the amplifier's current at the same input width only reached 14.8 dB of gain within the telescopic stack's headroom. The fix has three parts: bb_amp runs 1.6 mA in a 200 um pair with a replica-biased low-Vt cascode (see the next entry), the switches are 36 um instead of 24 um, and the noise bench now estimates at the calibrated in-band point. The estimate then read 9.04 dB at tt on the schematic (noise bench, 2026-12-20).
+The noise estimate read 10.5 dB at tt and 12.0 dB at ss_hot against 10 dB. The amplifier's input noise (4.1 nV/sqrt(Hz) at 1 MHz at tt) was about 70% of the noise factor, because its budget referred the noise to the source's open-circuit voltage instead of its available voltage, which allowed four times too much noise power. Doubling the amplifier's current at the same input width only reached 14.8 dB of gain within the telescopic stack's headroom. The fix has three parts: bb_amp runs 1.6 mA in a 200 um pair with a replica-biased low-Vt cascode (see the next entries), the switches are 36 um instead of 24 um, and the noise bench now estimates at the calibrated in-band point. The estimate now reads 8.70 dB at tt and 9.65 dB at ss_hot with the core extracted (signoff run on commit 74770ee, 2026-12-20).
 
 Amplifier cascode in triode at ss_hot
 -------------------------------------
-With its gates at VSS the bb_amp cascode sat one Vsg above the output, and at ss_hot it had 0.099 V across it against a Vdsat of 0.158 V. A larger current could not be spent on noise, because the output then rose further into the cascode. The cascode is now a low-Vt device whose gate VBC comes from a replica branch at 1/40 of the half current, and the load is about 650 ohm, so that I x RL stays 70 mV below the cascode source less its Vdsat at res high and 85 C. The bb bench prints the cascode margin as the row bb_cascode_margin (0.073 V at ss_hot, scratch run of the bb block during design). The amplifier's gain fell from 16 to 13 dB.
+With its gates at VSS the bb_amp cascode sat one Vsg above the output, and at ss_hot it had 0.099 V across it against a Vdsat of 0.158 V. A larger current could not be spent on noise, because the output then rose further into the cascode. The cascode is now a low-Vt device whose gate comes from a replica, and the load is about 600 ohm, so that I x RL stays within the headroom at res high and 85 C. The bb bench prints the margin as the row bb_cascode_margin, 0.18 V at ss_hot (signoff run on commit 74770ee). The amplifier's gain fell from 16 to about 12.5 dB.
 
 A fixed bank code misled the noise bench
 ----------------------------------------
@@ -78,3 +78,27 @@ The first mixer drawing extracted 20 fF on each RF node, 15.5 fF of it coupling 
 Switch threshold replica on other fingers than the switches
 -----------------------------------------------------------
 Once the switches were drawn as 6 um fingers, the replica that sets VG was still made of 2 um fingers, which fall in another size bin of the kit's models and have another threshold. The replica is now five 6 um fingers at the same current density as before.
+
+LO out of band after calibrating on a new code
+----------------------------------------------
+With the search on the first calibration's tail code, the ss_hot runs picked bank 1 at 2.468 GHz, and calibrating on bank 1 lowered the tail code and pushed the LO to 2.487 GHz, out of band. At ff_cold a code 2.4145 GHz from the search fell to 2.401 GHz. Pushing was 4 to 10 MHz per bank step away from the code held during the search. The search now compares each code's LO as predicted with 7 MHz per bank step, and keeps 5 MHz inside the band, which put every RF bench between 2.419 and 2.473 GHz.
+
+Input match centred below the band on the extracted core
+--------------------------------------------------------
+With the drawn mixer in place, S11 at 2.48 GHz read -7.37 dB at ss_cold and -7.73 dB at ss_hot, while the 2.40 GHz side read -10 to -14 dB. The capacitors of the input network were scaled down twice, about 2% and 2.5% in capacitance, which gave -8.15 and -8.24 dB at the slow corners and -9.4 to -14.5 dB elsewhere.
+
+Comparator kickback on the hold capacitors
+------------------------------------------
+The comparator's 0.5 pF input pair sat straight on the 0.6 pF hold capacitors, so each evaluation and reset moved DET and REF by up to 0.39 V and the decision read an unsettled detector. A continuous preamplifier (a 24/2 PMOS pair with 60 kohm loads) now isolates the hold capacitors and drives a small StrongARM, and the comparator is armed only from EN until DONE. The residue is under 1 mV of swing. The threshold still spreads from 1.174 to 1.234 V over the corners, which had been taken for kickback: most of it comes from the MIM corner acting on the followers' 50 fF gate coupling, and about 17 mV from temperature.
+
+Amplifier cascode in triode at the fast hot crossings
+-----------------------------------------------------
+The first bb runs at ff with 85 C, at 1.62 V and at 1.98 V, put the cascode 0.10 to 0.12 V below its Vdsat, and the amplifier's gain fell to 9.5 dB. The cascode gate was a fixed 20 uA into a resistor, so the pair drains sat one cascode Vsg above it, and fast PMOS at 85 C has a low threshold. The gate now comes from a replica that holds the pair drains a fixed share above the output, and the pair's wells tie to VDD for about 0.1 V more headroom. The margins are 0.12 and 0.08 V there now, and both are rows of the project at every corner.
+
+Measurement windows past the record
+-----------------------------------
+At ff_cold the 2.48 GHz rf run placed its gain window to 1162 ns while the tone moved at 1160 ns, because the IF was 9.48 MHz, and the compression bench's large-signal window ended exactly at the end of the record. The post scripts refused both runs. The edge tone now moves at 1180 ns, and the compression record runs 20 ns past its window.
+
+Design rule faults in the first drawings
+----------------------------------------
+The kit's generators draw 0.23 um source and drain strips, under a via1's enclosure, so the first drawings broke via.5a and met2.5 (Magic) and m2.5 (KLayout). The scripts now paint metal pads round every contact. Resistor guard rings and switch halves of the bank sat 0.2 to 0.25 um apart (diff/tap.3), the bank's fixed MIM came within 1.2 um of bit 1's gate vias (capm.11, met3.2), and a single-finger device is not centred on its origin, which misplaced via pads (met1.2). Each was moved. In the mixer, a resistor placed from a fixed offset landed VG on the IF strap once the rows grew taller, and a via pad rounded to 0.255 um lost its cut, which opened the bottom-row gates; both showed in LVS and were fixed in the script.
