@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - A 1.0 mA base current leaves codes 0 to 5 unusable, since the coil alone needs 1.54 mA.
      - minor
      - Base 1.4 mA, LSB 0.1 mA.
-     - make tail-sweep records swing against all 16 codes at tt. Swing from 1.006 V on code 0 to 1.489 V on code 15, 1.2 V near code 5, gain 25.8 to 26.1 dB on codes 0, 5, 10 and 15 (make tail-sweep at tt, 2026-12-20, doc/tail_sweep.csv). The sweep at ss_hot and ff_cold has not been run.
+     - make tail-sweep records swing against all 16 codes at tt on the bank code it finds. Swing from 1.042 V on code 0 to 1.507 V on code 15, 1.2 V near code 4, steps of 42 mV at the bottom down to 23 mV at the top, gain 22.3 to 22.4 dB on codes 0, 5, 10 and 15, bank code 3 (make tail-sweep at tt on commit 0a5058c, 2026-12-20, doc/tail_sweep.csv). The sweep at ss_hot and ff_cold has not been run.
    * - DR9
      - The single-follower formula for the detector error is off by 3.6 to 5.1% of the swing.
      - minor

@@ -97,7 +97,7 @@ Run the tests and the whole sign-off of every configuration in signoff/ over eve
 
 `make crossings` runs each block's shortest bench at the four corner crossings outside CI and leaves its logs in build/crossings/. `make layout-png` redraws the pictures of the drawn cells in doc/.
 
-`make tail-sweep` forces each of the 16 tail codes at typical on the bank code that it finds, and records swing against code, and gain at four codes, in doc/tail_sweep.csv and doc/tail_sweep.png.
+`make tail-sweep` forces each of the 16 tail codes at typical on the bank code that it finds, and records swing against code, and gain at four codes, in doc/tail_sweep.csv and doc/tail_sweep.png. Its plot needs matplotlib.
 
 ## Files
 
