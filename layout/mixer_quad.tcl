@@ -49,21 +49,20 @@ proc via23 {x y width height} {
 proc tap_ring {x1 y1 x2 y2} {
     set width 0.6
     set inset 0.215
-    foreach side [list \
+    set sides [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
         [list $x1 [expr {$y2 - $width}] $x2 $y2] \
         [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]] {
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+    foreach side $sides {
         lassign $side a b c d
         rect psd $a $b $c $d
         rect locali $a $b $c $d
         rect metal1 $a $b $c $d
     }
-    foreach side [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]] {
+
+    # contacts after all four sides, so no side's diffusion paints over a corner contact
+    foreach side $sides {
         lassign $side a b c d
         rect psc [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
         rect mcon [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
