@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/flex_tank.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png test signoff check rf tail-sweep crossings clean
+.PHONY: all logic layout layout-png test signoff check rf tail-sweep datasheet-curves crossings clean
 
 all: logic
 
@@ -51,6 +51,17 @@ rf: logic
 tail-sweep: logic
 	signoff sim $(CONFIG) tail_sweep --corner tt
 	$(PYTHON) scripts/plot_tail_sweep.py build/signoff/flex_tank.sim.tail_sweep/spec/tail_sweep/tt
+
+# Model at every corner: swing, gain and noise curves for the datasheet in doc/, after make signoff
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+datasheet-curves: logic layout
+	mkdir -p build/model_curves
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model_curves/$$corner \
+	    > build/model_curves/$$corner.log 2>&1 || { tail -5 build/model_curves/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) scripts/plot_datasheet.py build/model_curves build/signoff/flex_tank/spec/values.csv
 
 # Each block's shortest bench at the crossings outside CI, logs in build/crossings/
 CROSSINGS := ff_hot_low ff_hot_high ss_cold_rc_low ff_cold_rc_high

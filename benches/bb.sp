@@ -43,15 +43,22 @@ let cascode_gate_v = v(xdut.vbc)
 print cascode_margin_v pair_margin_v output_dc_v cascode_gate_v
 
 * Gain and bandwidth through the conducting switches
-ac dec 40 100k 1g
+ac dec 40 100k 5g
 let gain = db(v(bbp) - v(bbn))
 let amp_gain = db((v(bbp) - v(bbn)) / (v(ifp) - v(ifn)))
 meas ac gain_1mhz_db find gain at=1meg
 meas ac gain_10mhz_db find gain at=10meg
+meas ac bb_gain_1mhz_db find amp_gain at=1meg
 meas ac bb_gain_10mhz_db find amp_gain at=10meg
 let edge = gain_1mhz_db - 3
 meas ac bw_hz when gain=edge fall=1
 let bw_mhz = bw_hz / 1e6
 print bw_mhz
+
+* Amplifier's own pole, IF nodes to output
+let amp_edge = bb_gain_1mhz_db - 3
+meas ac bb_pole_hz when amp_gain=amp_edge fall=1
+let bb_pole_mhz = bb_pole_hz / 1e6
+print bb_pole_mhz
 .endc
 .end

@@ -5,8 +5,6 @@ ngspice's d_cosim cannot take part in a second analysis, so the transient with a
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,51 +14,12 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 import measure
+from spice_decks import build_deck, prepare, run
 
 BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 50.0
 HARMONICS = (1, 3, 5)
 COPIES = range(1, 8)
-SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-FAILURES = re.compile(r"error|fail|mismatched|abort|not available|no such", re.IGNORECASE)
-
-
-def top_level():
-    # the analog top with its cells left to the netlist, coils kept
-    lines = [f".include {ROOT / 'cells' / 'coils.spice'}"]
-    for line in (ROOT / "cells" / "flex_tank.spice").read_text().splitlines():
-        if not line.lower().startswith(".include"):
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def build_deck(name, replacements):
-    # swap the deck's own include of the top for the corner's header, netlist and top
-    text = (ROOT / "benches" / name).read_text()
-    head = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{top_level()}"
-    text = text.replace(".include ../cells/flex_tank.spice", head, 1)
-    text = text.replace(".include bank_search.inc", f".include {ROOT / 'benches' / 'bank_search.inc'}")
-    text = text.replace("$ROOT", str(ROOT))
-    for old, new in replacements.items():
-        if old not in text:
-            raise ValueError(f"{name} has no '{old}' to set")
-        text = text.replace(old, new, 1)
-    return text
-
-
-def run(folder, name, text):
-    deck = folder / name
-    deck.write_text(text)
-    log = folder / (deck.stem + ".log")
-    print(f"running {deck}", file=sys.stderr)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    problems = [line for line in output.splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or problems:
-        raise RuntimeError(f"{deck.name} failed (exit {result.returncode}): {problems[:3]}")
-    return output
 
 
 def switch_resistance(folder, t, vgs, threshold, t_start, t_stop, f_lo):
@@ -80,7 +39,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = os.environ["SIGNOFF_VDD"]
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    prepare(folder)
 
     # calibrated transient: bank, LO, duty, overdrive and tank gain
     tran_log = run(folder, "noise_tran.sp", build_deck("noise_tran.sp", {".param vdd=1.8": f".param vdd={vdd}"}))

@@ -75,6 +75,14 @@ def main():
 
     idd = measure.supply_current_ma(t, w["i(vdd)"], done, done + 100e-9)
 
+    # LO at the port, DC offset at BB, and supply current with EN low between the calibrations
+    leakage, _ = measure.fit_tone(t, port_voltage, f_lo, start, periods=2 * f_lo / f_if, extra=(tone,))
+    offset = measure.window_mean(t, baseband, start, start + 2 / f_if)
+    disable = measure.crossing_time(t, w["v(en)"], vdd / 2, enable_after - 10e-9, "falling")
+    if disable > enable:
+        raise ValueError("EN does not fall before the measured calibration")
+    idd_off = measure.supply_current_ma(t, w["i(vdd)"], disable + 15e-9, enable - 1e-9)
+
     print(f"lo_window_ghz = {f_lo / 1e9:.6f}")
     print(f"if_mhz = {f_if / 1e6:.4f}")
     print(f"gain_db = {measure.gain_db(output, amplitude):.3f}")
@@ -88,6 +96,10 @@ def main():
     print(f"done_ns = {(done - enable) * 1e9:.3f}")
     print(f"tail_code = {code}")
     print(f"idd_ma = {idd:.4f}")
+    print(f"lo_leakage_uv = {1e6 * leakage:.2f}")
+    print(f"lo_leakage_dbm = {10 * np.log10(leakage**2 / 100 / 1e-3):.2f}")
+    print(f"bb_offset_mv = {1e3 * offset:.3f}")
+    print(f"idd_en_low_ua = {1e3 * idd_off:.2f}")
     print(f"switch_duty = {duty:.4f}")
     print(f"all_on_share = {all_on:.4f}")
     print(f"switch_threshold_v = {threshold:.4f}")

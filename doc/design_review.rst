@@ -114,7 +114,47 @@ Second review
      - A BANK change after calibration leaves the old tail code in force while DONE stays high.
      - serious
      - DONE is valid only for the BANK code present during calibration; EN must be cycled after a BANK change. The rf bench runs this sequence: a first calibration on bank 3, the bank search on the held code, EN low, a calibration on the picked code and a search of it and its neighbours, EN low, and the measured calibration.
-     - rf bench sequence at every corner. The logic bench that checks it is not built yet and is listed in signoff/pending.
+     - rf bench sequence at every corner, and the logic testbench (rtl/amp_cal_tb.sv), which changes the model's swing curve by 10 to 20% eight times, cycles EN and checks the new code and DONE within 400 ns: 35 checks, no error (logic bench, signoff sim on 2026-12-21).
+
+Review of the revised plan
+--------------------------
+
+A review of the revised plan, with the run files of the first landing, hunted faults against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - P1
+     - A wider amplifier pair adds IF capacitance and lowers the mixer load, so width alone bottoms out near 10.3 dB of noise figure at ss_hot.
+     - blocker
+     - The levers were ranked (passive gain, current density, switches), and the amplifier runs 1.6 mA in a 200 um pair (R3.1).
+     - nf row at every corner: 7.91 to 9.65 dB (signoff run of 2026-12-20 on commit 74770ee).
+   * - P2
+     - Bank searches in every RF bench and a DAC extracted unit by unit would take CI past 240 CPU minutes.
+     - serious
+     - A binary bank search of three segments, matched units drawn as few wide fingers, and short block decks for the model and the mismatch run.
+     - CI time printed by .ci/run: 150 user and 2 system minutes on commit ee348a6 (2026-12-20). The model, cal_mc, logic and flow benches take about 5, 33, 0.1 and 1.7 CPU minutes (their signoff sim runs on 2026-12-21), and the threshold bench leaves CI because its row now reads the cal_mc runs.
+   * - P3
+     - A bb_amp load at half length still passes every gating row, because the model rows are stretch rows and the goals compare two figures that move together.
+     - serious
+     - The planted fault bb_tail_width enters the amplifier tail at a tenth of its width and fails the project row bb_gain (at least 9 dB at 10 MHz) on the bb bench, which the model bench also runs. A load at half length moves the gain by only 2.5 dB, because the res_high_po end resistance does not scale, so a budget floor would not catch it.
+     - bb bench with the patch, during design: 0.6 to 1.3 dB at tt, ss_hot and ff_cold against the 9 dB floor, and the fault check of the whole signoff run in CI.
+   * - P4
+     - Separate detector and comparator decks of one sample draw correlated offsets.
+     - serious
+     - cal_mc runs the threshold deck, with the detector, replica and comparator in one deck, on each sample. Its swing-law deck takes the corner's header with mismatch off, so it draws no second sample.
+     - amp_mc row, 30 samples at tt: calibrated swing 1.162 to 1.232 V, and the threshold_3sigma row, which reads the same runs: 1.176 to 1.245 V (cal_mc, signoff sim on 2026-12-21).
+   * - P5
+     - A control fragment pulled in with `source` hides a failed measure from signoff.
+     - minor
+     - The bank search is pulled in with .include inside the .control block.
+     - Every RF deck includes benches/bank_search.inc in place and prints bank_code and lo_ghz (signoff run of 2026-12-20 on commit 74770ee).
 
 Third review
 ------------
@@ -191,4 +231,4 @@ The calibrated swing lies up to one tail step below the detection threshold, and
      - +5.7%
      - threshold bench and threshold_3sigma row
 
-The low side reaches 11.2% of the 12% at the slowest corner with a 3-sigma part, so it holds with 0.8% to spare. The planned budget gave the detector's temperature residue 1.2% and mismatch 2%, but the corner spread of the threshold (1.174 to 1.234 V) comes mostly from the MIM corner acting on the 50 fF gate coupling of the followers, and the quantisation at ss_cold is larger than planned (6.2% against 3.9%). The calibrated swing through the model with these offsets (amp_mc) is not built yet.
+The low side reaches 11.2% of the 12% at the slowest corner with a 3-sigma part, so it holds with 0.8% to spare. The planned budget gave the detector's temperature residue 1.2% and mismatch 2%, but the corner spread of the threshold (1.174 to 1.234 V) comes mostly from the MIM corner acting on the 50 fF gate coupling of the followers, and the quantisation at ss_cold is larger than planned (6.2% against 3.9%). Through the model, the calibrated swing of the 30 mismatch samples lies between 1.162 and 1.232 V at tt (amp_mc row, cal_mc bench, signoff sim on 2026-12-21).

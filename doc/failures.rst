@@ -102,3 +102,15 @@ At ff_cold the 2.48 GHz rf run placed its gain window to 1162 ns while the tone 
 Design rule faults in the first drawings
 ----------------------------------------
 The kit's generators draw 0.23 um source and drain strips, under a via1's enclosure, so the first drawings broke via.5a and met2.5 (Magic) and m2.5 (KLayout). The scripts now paint metal pads round every contact. Resistor guard rings and switch halves of the bank sat 0.2 to 0.25 um apart (diff/tap.3), the bank's fixed MIM came within 1.2 um of bit 1's gate vias (capm.11, met3.2), and a single-finger device is not centred on its origin, which misplaced via pads (met1.2). Each was moved. In the mixer, a resistor placed from a fixed offset landed VG on the IF strap once the rows grew taller, and a via pad rounded to 0.255 um lost its cut, which opened the bottom-row gates; both showed in LVS and were fixed in the script.
+
+Mixer block deck moved VCM
+--------------------------
+In the first mixer deck of the model bench, the switch under test, the diode-connected switches and the grounded IF nodes all returned their current into VCM, which the bias block holds through 2.9 kohm. VCM rose from 0.30 to 0.57 V, and the switch threshold read 30 mV high. The test circuits now sit on a copy of VCM made by a voltage-controlled source in the testbench, so the bias block sees only its own load.
+
+Model swing law on schematics ran 6% fast
+-----------------------------------------
+A first run of the swing-law deck on the schematics put the LO of bank 3 at 2.60 GHz, where the whole circuit runs at 2.46 GHz, and the swing 5% high. The schematics' estimated wire loads miss the capacitance that the extraction of the VCO core, frequency bank and mixer quad adds to the tank. The model bench builds its decks on signoff's netlist for the run, with the drawn cells extracted, and there its swing at codes 4 and 12 lies within 1 mV and 2 mV of the tail sweep, and its LO within 2 MHz.
+
+Load resistor at half length moved the amplifier gain by 2.5 dB
+---------------------------------------------------------------
+The model-moving fault was first the bb_amp load resistors drawn at half their length, expected to cost 6 dB. The res_high_po end resistance does not scale with length, so the gain at 10 MHz fell only from 12.4 to 9.9 dB at tt, and at ff_cold it would stay above the 9 dB floor that the gain budget sets. The planted fault is now the tail device entered at a tenth of its width, which takes the gain to 0.6 to 1.3 dB.

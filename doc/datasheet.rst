@@ -1,0 +1,347 @@
+flex-tank datasheet
+===================
+
+flex-tank is a 2.4 GHz receive front end for a body-area radio on SKY130. It has no LNA. A tapped-capacitor LC transformer lifts the 50 ohm port to a tank of about 450 ohm and gives about 14 dB of passive voltage gain. A double-balanced NMOS passive mixer follows, and its gates are driven straight from the tank of a complementary LC VCO through coupling capacitors, with no LO buffer. The switch resistance, and with it the noise figure, rises as the LO swing falls, so at power-up a four-step successive-approximation search sets the VCO tail current until the peak detector reads 1.2 V differential peak. A PMOS-input, cascoded, resistor-loaded amplifier drives the baseband outputs.
+
+The input network and the mixer follow the analysis in "Low Energy RF Transceiver Design", sections 4.4.1 and 4.4.2, and the receiver plan of the slides "A Low-Cost, Low-Power Wireless Receiver".
+
+Block diagram
+-------------
+
+::
+
+  RFP/RFN --[input_match: C1, C2, BANK trim]--+-- coil_in (9 nH, Q 10, centre tap at VCM)
+   50 ohm differential                        +--> mixer_quad --> bb_amp --> BBP/BBN
+  coil_vco (4 nH, Q 10) == vco_core == freq_bank <-- BANK[2:0]
+         | LOP/LON --MIM--> mixer_quad gates (biased at VG)
+         | LOP/LON --MIM--> peak_detector --> comparator --> CMP
+      tail_dac <-- TAIL[3:0] <-- amp_cal <-- CMP;  CLK, EN in;  DONE out
+  bias: IBIAS mirrors, VCM = 0.3 V, VG
+
+The VCO core, tail DAC, frequency bank and mixer quad are drawn in Magic and simulated from their capacitance-only extraction. The two coils are lumped models with a Q of 10 and lie outside the drawn core, so you must supply them with at least that Q.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Kind
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - RFP, RFN
+     - RF input
+     - differential, from a 50 ohm source, DC-isolated by C1 and C2
+   * - BBP, BBN
+     - analog output
+     - baseband, for a next stage of up to 0.5 pF per side
+   * - IBIAS
+     - bias input
+     - 10 uA into a diode-connected NMOS
+   * - VREF
+     - bias input
+     - 1.2 V reference behind 1 kohm, sets the detection threshold
+   * - CLK
+     - digital input
+     - 20 MHz calibration clock
+   * - EN
+     - digital input
+     - high enables the VCO, detector, amplifier and calibration
+   * - BANK[2:0]
+     - digital input
+     - VCO frequency bank and input trim, code 0 is the highest frequency
+   * - DONE
+     - digital output
+     - high once the tail code is found and held
+   * - TAIL[3:0], CMP
+     - test
+     - tail code into the DAC drivers and comparator output into the logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Condition
+     - Range
+     - Corners simulated
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - 1.62 V (ss), 1.80 V (tt), 1.98 V (ff)
+   * - Temperature
+     - -20 to 85 C
+     - -20, 27 and 85 C
+   * - RF source
+     - 50 ohm differential
+     -
+   * - Baseband load
+     - up to 0.5 pF per side
+     - 0.5 pF
+   * - CLK
+     - 20 MHz, 1 ns edges
+     -
+
+The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Four crossings (ff at 1.62 V and 85 C, ff at 1.98 V and 85 C, ss at -20 C with res and cap low, ff at -20 C with res and cap high) were run once outside CI and are recorded in doc/crossings.rst.
+
+Calibration
+-----------
+
+The bias mirrors run from IBIAS whenever VDD is up, so no bias line slews at enable. When EN rises, the VCO tail units, the detector bleed and the amplifier switch on, and amp_cal synchronises EN in two flip-flops. It then applies tail code 1000 and waits one clock period, so the tank and the detector settle. In each of the next four periods the comparator fires on the falling clock edge and amp_cal keeps or clears the bit under test on the following rising edge. CMP high means the swing is above the threshold, so the bit is cleared. After the fourth decision the code is held and DONE rises. The comparator is armed only from EN until DONE, so the held code cannot move while DONE is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time after EN rises
+   * - EN synchronised, code 1000 applied
+     - second rising CLK edge after EN
+   * - First decision (falling CLK edge)
+     - about 125 ns
+   * - DONE, EN 1 ns after a rising CLK edge
+     - 349.2 ns
+   * - DONE, EN 1 ns before a rising CLK edge
+     - 301.2 ns
+
+EN low clears the code and DONE at once, with no clock edge needed. DONE comes at most 400 ns after EN at every corner.
+
+Changing BANK
+-------------
+
+DONE is valid only for the BANK code that was present during calibration, because the tank resistance, and with it the swing at the held code, changes with frequency. After any change of BANK you must take EN low and then high again, and wait for DONE. To find the bank code for a channel, enable the VCO on a code, read its frequency, and repeat on the next code. Codes step the LO by 40 to 71 MHz, and code 0 gives the highest frequency. Each EN cycle runs a new calibration on the new code.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the four corners and both band edges, and typical is tt. The source column says whether a figure comes from the whole circuit with the drawn core extracted (extracted), from schematics (schematic) or from the real-number model (model), and the run column names one of the runs listed below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 12 14 13
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Run
+   * - Conversion gain, 50 ohm source to BBP - BBN, 10 MHz IF (dB)
+     - 21.94
+     - 22.40
+     - 23.56
+     - at least 18
+     - extracted
+     - A
+   * - S11 at 2.40 and 2.48 GHz (dB)
+     - -14.50
+     - -9.97
+     - -8.15
+     - at most -8
+     - extracted
+     - A
+   * - LO after calibration (GHz)
+     - 2.419
+     - 2.465
+     - 2.473
+     - 2.40 to 2.48
+     - extracted
+     - A
+   * - DSB noise figure at 1 MHz IF, estimate (dB)
+     - 7.91
+     - 8.70
+     - 9.65
+     - at most 10
+     - extracted
+     - A
+   * - Calibrated LO swing, differential peak (V)
+     - 1.100
+     - 1.161
+     - 1.183
+     - 1.056 to 1.344
+     - extracted
+     - A
+   * - Swing error at mid code before calibration (%)
+     - 6.1
+     - 10.4
+     - 10.9
+     - reported
+     - extracted
+     - A
+   * - Enable to DONE (ns)
+     - 301.2
+     - 349.2
+     - 349.2
+     - at most 400
+     - extracted
+     - A
+   * - Supply current after calibration (mA)
+     - 2.99
+     - 3.47
+     - 3.56
+     - at most 4 at tt
+     - extracted
+     - A
+   * - Supply current with EN low (uA)
+     - 248
+     - 270
+     - 270
+     -
+     - extracted
+     - A
+   * - Gain change at -25 dBm input (dB)
+     -
+     - -0.08
+     -
+     - within 1 at tt
+     - extracted
+     - A
+   * - LO at the RF port, differential peak (uV)
+     - 23.7
+     - 25.5
+     - 26.7
+     -
+     - extracted
+     - A
+   * - LO power at the RF port into 50 ohm (dBm)
+     - -82.5
+     - -81.9
+     - -81.5
+     -
+     - extracted
+     - A
+   * - DC offset at BBP - BBN, without mismatch (mV)
+     - 0.025
+     - 0.04
+     - 0.067
+     -
+     - extracted
+     - A
+   * - Start-up to 90% swing on the base current (ns)
+     - 3.7
+     - 5.2
+     - 7.9
+     - at most 100
+     - extracted
+     - A
+   * - Baseband -3 dB bandwidth (MHz)
+     - 345
+     - 405
+     - 485
+     - at least 20
+     - schematic
+     - A
+   * - Detection threshold, mean and 3 sigma of 30 mismatch samples (V)
+     - 1.176
+     - 1.210
+     - 1.245
+     - 1.133 to 1.267 at tt
+     - schematic
+     - A
+   * - Calibrated swing over 30 mismatch samples at tt, mean as typical (V)
+     - 1.162
+     - 1.195
+     - 1.232
+     - 1.056 to 1.344
+     - model
+     - C
+   * - Conversion gain at 10 MHz IF (dB)
+     - 21.64
+     - 22.28
+     - 23.68
+     - within 1 dB of the extracted core at tt
+     - model
+     - B
+   * - Input third-order intercept (dBm)
+     - -6.4
+     - -5.8
+     - -5.3
+     - at least -12 (stretch)
+     - model
+     - B
+   * - DSB noise figure at 1 MHz IF (dB)
+     - 5.4
+     - 5.9
+     - 6.8
+     - at most 7 (stretch)
+     - model
+     - B
+
+The DC offset is that of the nominal circuit. The bb_amp pair's mismatch was not simulated, so a part's own offset is not known from these runs. The LO at the RF port is a least-squares fit at the measured LO over two IF periods after DONE, with the tone as a second frequency. On the tt run at the 2.40 GHz edge the same fit in the two S11 probe windows gives 23.2 uV against 25.5 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - A
+     - The whole of `signoff run signoff/flex_tank.toml` in CI on commit ee348a6 (2026-12-20), with the four core cells extracted. The LO at the RF port, the DC offset and the current with EN low were measured from that run's rf waveforms with the rf post script of this revision, which prints them.
+   * - B
+     - `signoff sim signoff/flex_tank.toml model` at each corner on this revision (2026-12-21), as `make datasheet-curves` runs it.
+   * - C
+     - `signoff sim signoff/flex_tank.toml cal_mc --corner tt --samples 30` on this revision (2026-12-21).
+
+The model
+---------
+
+The real-number model in model/flex_tank_model.sv reads like its equations. The input network is a parallel tank at the mixer input, of centre frequency, quality and gain fitted to an .ac run of input_match with coil_in and the mixer's switches held off, on each trim code. The mixer converts the network's open-circuit voltage with the gain sin(pi D)/(pi D) of a conduction duty D ("Low Energy RF Transceiver Design", equation 4.12), and its output pole is 2D over the source and switch resistance times the IF capacitance (equation 4.13). D follows from the gate's DC level against the switch threshold and the gate swing, which is the coupling ratio times half the LO swing. The amplifier is its gain and pole from the bb bench, an odd polynomial fitted to its large-signal transfer, and its input noise from .noise. The VCO swing law is the current-limited swing (4/pi) I R of the tank, compressed towards a limit that triode operation sets near the rails. The detector and comparator are one threshold, and the comparator fires on the falling clock edge while armed. The calibration runs the real rtl/amp_cal.sv against these models in Icarus.
+
+Every parameter comes from a block simulation that the model bench makes at the same corner: the LO on each bank code, the swing and tail current at codes 4 and 12, the threshold bench, the input network, the switch conductance, the gate coupling and the IF capacitance, and the amplifier's gain, pole, noise and transfer. None comes from the whole chain's transistor figures. At tt the model's conversion gain is 22.28 dB at the 2.40 GHz edge and 22.29 dB at the 2.48 GHz edge, against 22.46 and 22.40 dB from the extracted core, so it agrees within 0.18 dB (run B against run A). At the other corners it agrees within 0.32 dB.
+
+The model's noise figure is 2.8 dB lower than the schematic estimate at tt. The schematic estimate refers the signal to the tank voltage at the RF frequency with the mixer as a resistive load, while the model refers it to the network's open-circuit voltage, which is what the measured conversion gain follows. The specification's row is held by the schematic estimate, which is the larger of the two.
+
+The model calibrates to tail code 4 at tt (1.197 V), one code above the transistor loop (1.161 V on code 3). Over the 30 mismatch samples of run C the threshold spreads with a sigma of 11.5 mV of swing, the model lands on code 3 in 3 samples, code 4 in 26 and code 5 in one, and the calibrated swing stays between 1.162 and 1.232 V (mean 1.195 V). Before calibration the swing at mid code is 10.5% above 1.2 V in the model.
+
+Curves
+------
+
+.. image:: swing_code.png
+
+Swing against tail code from the model at each corner (run B), with the code that the calibration picks.
+
+.. image:: gain_frequency.png
+
+Conversion gain against RF frequency from the model with the LO fixed on the bank code that it picks at each corner (run B), and the gain and S11 of the extracted core at both band edges (run A).
+
+.. image:: nf_contributors.png
+
+Shares of the output noise at 1 MHz IF in the model at each corner (run B), with the model's noise figure and the schematic estimate (run A).
+
+doc/model_curves.csv holds the model's curves, also of gain against input level. `make datasheet-curves` remakes the curves and plots after `make signoff`.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Cell
+     - Matching
+     - Picture
+   * - vco_core
+     - cross-coupled pairs in common centroid with end dummies
+     - layout_vco_core.png
+   * - tail_dac
+     - 29 unit fingers of 40 um in one common-centroid row with dummies
+     - layout_tail_dac.png
+   * - freq_bank
+     - mirror-symmetric halves of each bit about the tank axis
+     - layout_freq_bank.png
+   * - mixer_quad
+     - four switches as a cross-quad with equal gate and IF wiring
+     - layout_mixer_quad.png
+
+Each cell is clean in the kit's KLayout DRC and in Magic's full rules, matches its schematic in LVS, and holds its own row on the extracted cell at every corner (make signoff on commit ee348a6).
+
+Logic
+-----
+
+amp_cal (rtl/amp_cal.sv) is checked by a self-checking testbench around the model (rtl/amp_cal_tb.sv) that reports no errors and no unknown outputs after reset, and it goes through the PDK's stock OpenROAD flow on sky130hd (flow/run.py) with 9.38 ns of setup slack, 0.156 ns of hold slack and no routing violations at the slow and fast corners with a 5% derate (signoff sim of the logic and flow benches on this revision, 2026-12-21).

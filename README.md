@@ -41,7 +41,17 @@ The figures come from `signoff run signoff/flex_tank.toml` on commit 74770ee (20
 | Detection threshold, mean and 3 sigma of 30 mismatch samples (V) | 1.133 to 1.267, tt | 1.176 to 1.245 | | | | schematic | met |
 | bb_amp cascode and pair margin over Vdsat (V) | at least 0.05 | 0.19, 0.25 | 0.18, 0.14 | 0.30, 0.32 | 0.19, 0.33 | schematic | met |
 
-The real-number model and its agreement with the transistors, the mismatch run of the calibrated swing through the model, the logic bench and the logic flow are not built yet. They are listed in signoff/pending, which CI prints.
+The rows of the model, the logic and its flow come from `signoff sim` of their benches on this revision (2026-12-21), the model at tt and, for the other corners, through `make datasheet-curves`:
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Model conversion gain at 10 MHz IF, 2.40 and 2.48 GHz edges, tt (dB) | within 1 dB of the extracted core | 22.28 and 22.29, against 22.46 and 22.40 | model |
+| Model IIP3, tt (dBm) | at least -12 (stretch) | -5.8 | model |
+| Calibrated swing through the model, 30 mismatch samples at tt (V) | 1.056 to 1.344 | 1.162 to 1.232, mean 1.195 | model, threshold from schematic |
+| Logic testbench errors, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
+| amp_cal through OpenROAD on sky130hd, 20 MHz, slow and fast corners, 5% derate | slack at least 0, no violations | setup 9.38 ns, hold 0.156 ns, 0 violations | routed |
+
+The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the calibration and BANK procedures, and the model's curves. The list of open items, signoff/pending, is printed by CI.
 
 The corner crossings outside CI (ff at 1.62 V and at 1.98 V and 85 C, ss at -20 C with res and cap low, ff at -20 C with res and cap high) are recorded in doc/crossings.rst, the design review in doc/design_review.rst and the design failures in doc/failures.rst.
 
@@ -55,6 +65,17 @@ Each drawn cell has its own configuration of kind analog at the four corners, wi
 | tail_dac | 29 unit fingers of 40 um in one common-centroid row with dummies | 60 | DNL, at most 0.5 LSB | 0.002 LSB |
 | freq_bank | mirror-symmetric halves of each bit about the tank axis | 48 | largest step between codes, at most 80 MHz | 71 MHz |
 | mixer_quad | four switches as a cross-quad, equal gate and IF wiring | 28 | switch on-resistance at the calibrated gate drive, at most 125 ohm | 90 ohm |
+
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pair_on_wrong_bit (tail_dac.toml) | one unit pair of the tail DAC wired to the wrong bit in the layout script | LVS, and the dnl row as pair_on_wrong_bit_dnl |
+| bb_bias_resistor_width (flex_tank.toml) | the bb_amp replica resistor drawn at the load resistors' width | bb_cascode_margin |
+| bb_tail_width (flex_tank.toml) | the bb_amp tail device entered at a tenth of its width, which moves the model's gain | bb_gain, the amplifier's gain floor on the bb bench that the model also reads |
+| amp_cal_keeps_bit (flex_tank.toml) | amp_cal keeps the bit under test when CMP is high | logic_bench |
 
 ## Pins
 
@@ -81,7 +102,7 @@ The bias mirrors run from IBIAS whenever VDD is up. EN switches on the VCO tail 
 
 ## Use
 
-You need the tools of the chip machine on PATH (ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, make, python3 with numpy and pytest) and the sign-off command `signoff`. signoff is a required tool: the project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and the list is printed by CI.
+You need the tools of the chip machine on PATH (ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, make, python3 with numpy and pytest) and the sign-off command `signoff`. signoff is a required tool: the project is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and the list is printed by CI.
 
 Run the whole circuit at typical, at both band edges:
 
@@ -97,6 +118,8 @@ Run the tests and the whole sign-off of every configuration in signoff/ over eve
 
 `make crossings` runs each block's shortest bench at the four corner crossings outside CI and leaves its logs in build/crossings/. `make layout-png` redraws the pictures of the drawn cells in doc/.
 
+`make datasheet-curves` runs the model bench at the four corners after `make signoff` and writes the datasheet's curves and plots in doc/. It needs matplotlib.
+
 `make tail-sweep` forces each of the 16 tail codes at typical on the bank code that it finds, and records swing against code, and gain at four codes, in doc/tail_sweep.csv and doc/tail_sweep.png. Its plot needs matplotlib.
 
 ## Files
@@ -105,10 +128,12 @@ Run the tests and the whole sign-off of every configuration in signoff/ over eve
 |---|---|
 | cells/ | one SPICE subcircuit a block, coils, and the analog top flex_tank.spice |
 | layout/ | one Magic script for each drawn cell |
-| rtl/ | amp_cal in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, their post scripts, the shared bank search (bank_search.inc) and the two-deck noise bench |
+| rtl/ | amp_cal in SystemVerilog, its d_cosim wrapper and its self-checking testbench |
+| model/ | the real-number model of the front end and its testbench |
+| flow/ | the OpenROAD flow script for amp_cal on sky130hd, with its constraints |
+| benches/ | ngspice testbenches, their post scripts, the shared bank search (bank_search.inc), and the command benches (noise, model, cal_mc, logic) with their block decks |
 | measure/ | measurement code used by the post scripts |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations (the front end and each drawn cell), the locked limits and the list of open items |
 | crossings/ | configurations that add the corner crossings, for make crossings |
-| doc/ | design review, design failures, corner crossings, tail sweep, pictures of the drawn cells |
+| doc/ | datasheet, design review, design failures, corner crossings, tail sweep, model curves, pictures of the drawn cells |
