@@ -40,9 +40,8 @@ def lo_per_bank(folder):
 
 def swing_law(folder, bank, header=None):
     # fit 1/A = 1/(k I) + 1/limit through the two forced codes, k = (4/pi) R
-    settings = vdd_setting(".param vdd=1.8 bank=3 code_a=4 code_b=12")
-    key = next(iter(settings))
-    settings[key] = settings[key].replace("bank=3", f"bank={bank}")
+    code_a, code_b = LAW_CODES
+    settings = {".param vdd=1.8 bank=3 code_a=4 code_b=12": f".param vdd={os.environ['SIGNOFF_VDD']} bank={bank} code_a={code_a} code_b={code_b}"}
     log = run(folder, "swing_law.sp", build_deck("swing_law.sp", settings, header))
     t_switch = measure.logged_value(log, "t_switch")
     t_end = measure.logged_value(log, "t_end")
@@ -143,14 +142,15 @@ def write_parameters(folder, values):
     (folder / "model_parameters.svh").write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, arguments):
-    vvp = folder / "front_end_tb.vvp"
+def run_model(folder, arguments, name="model"):
+    # compile the model bench on the folder's parameters, run it, and keep its log as NAME.log
+    vvp = folder / f"{name}.vvp"
     sources = [ROOT / "model" / "flex_tank_model.sv", ROOT / "rtl" / "amp_cal.sv", ROOT / "model" / "front_end_tb.sv"]
     print(f"compiling {vvp}", file=sys.stderr)
     subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(vvp)] + [str(source) for source in sources], check=True)
     print(f"running {vvp} {' '.join(arguments)}", file=sys.stderr)
     result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout:
         raise RuntimeError(f"model run failed (exit {result.returncode}): {result.stdout[-400:]}")
     figures = {}

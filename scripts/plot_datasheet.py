@@ -3,7 +3,6 @@
 import csv
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,26 +12,25 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_blocks
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SOURCES = [ROOT / "model" / "flex_tank_model.sv", ROOT / "rtl" / "amp_cal.sv", ROOT / "model" / "front_end_tb.sv"]
 CURVE = re.compile(r"^curve (\w+) (\w+) (\S+) (\S+)$")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def sweep(run):
     # rebuild the model bench on the run's own parameters and print its curves
     if not (run / "model_parameters.svh").is_file():
         raise SystemExit(f"no model_parameters.svh in {run}: run make datasheet-curves")
-    vvp = run / "front_end_sweep.vvp"
     print(f"sweeping the model in {run}")
-    subprocess.run(["iverilog", "-g2012", "-I", str(run), "-o", str(vvp)] + [str(source) for source in SOURCES], check=True)
-    output = subprocess.run(["vvp", "-n", str(vvp), "+sweep"], cwd=run, capture_output=True, text=True, check=True).stdout
-    curves, figures = {}, {}
+    figures, output = model_blocks.run_model(run, ["+sweep"], name="model_sweep")
+    curves = {}
     for line in output.splitlines():
         if match := CURVE.match(line):
             curves.setdefault(match.group(1), []).append((float(match.group(3)), float(match.group(4))))
-        elif match := FIGURE.match(line):
-            figures[match.group(1)] = float(match.group(2))
     if set(curves) != {"swing", "level", "frequency"}:
         raise SystemExit(f"the model printed curves {sorted(curves)} in {run}")
     return curves, figures
