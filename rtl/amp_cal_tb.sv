@@ -13,6 +13,13 @@ module amp_cal_tb;
     localparam int HOLD_PERIODS = 6;
     localparam int BANK_STEPS = 8;
 
+    // DONE rises on the seventh rising CLK edge at which EN is high: two edges through the
+    // synchroniser, one idle period at code 1000, then one edge for each of the four decisions
+    localparam int SYNC_EDGES = 2;
+    localparam int IDLE_EDGES = 1;
+    localparam int DECISION_EDGES = 4;
+    localparam int DONE_EDGES = SYNC_EDGES + IDLE_EDGES + DECISION_EDGES;
+
     // Typical corner
     localparam real BASE_CURRENT = 1.385e-3;
     localparam real UNIT_CURRENT = 0.0871e-3;
@@ -63,6 +70,10 @@ module amp_cal_tb;
     real done_rise_ns = -1.0;
     real latency_min = 1.0e9;
     real latency_max = 0.0;
+    int enable_edges = 0;
+    int done_edges = -1;
+    int done_edges_min = 1000000;
+    int done_edges_max = -1;
     int output_changes = 0;
     int cmp_changes = 0;
 
@@ -107,6 +118,18 @@ module amp_cal_tb;
     always @(posedge done) done_rise_ns = $realtime;
     always @(tail or done) output_changes++;
     always @(cmp) cmp_changes++;
+
+    // Count the rising CLK edges at which EN is high since EN last rose. The count goes up in the
+    // active region of the edge, before amp_cal's DONE changes in the nonblocking region, so
+    // DONE's rise records the edge that raised it.
+    always @(posedge en) begin
+        enable_edges = 0;
+        done_edges = -1;
+    end
+    always @(posedge clk)
+        if (en === 1'b1)
+            enable_edges++;
+    always @(posedge done) done_edges = enable_edges;
 
     // Count unknown output bits just after every clock edge
     always @(clk) begin
@@ -253,9 +276,16 @@ module amp_cal_tb;
         latency = done_rise_ns - enable_ns;
         check(DONE_TIME, done === 1'b1 && done_rise_ns > enable_ns && latency <= DONE_LIMIT_NS,
               $sformatf("%s: DONE %b, %.1f ns after EN", label, done, latency));
+        check(DONE_TIME, done_edges == DONE_EDGES,
+              $sformatf("%s: DONE rose on rising CLK edge %0d with EN high, expected edge %0d (-1: DONE did not rise)",
+                        label, done_edges, DONE_EDGES));
         if (done_rise_ns > enable_ns) begin
             if (latency < latency_min) latency_min = latency;
             if (latency > latency_max) latency_max = latency;
+        end
+        if (done_edges >= 0) begin
+            if (done_edges < done_edges_min) done_edges_min = done_edges;
+            if (done_edges > done_edges_max) done_edges_max = done_edges;
         end
 
         check(group, tail === expected[3:0],
@@ -431,6 +461,7 @@ module amp_cal_tb;
         for (int group = 0; group < GROUPS; group++)
             $display("  %-16s %4d checks, %0d failed", group_name(group), checks[group], failures[group]);
         $display("  enable to done   %.1f to %.1f ns", latency_min, latency_max);
+        $display("  enable to done   rising CLK edge %0d to %0d with EN high", done_edges_min, done_edges_max);
         $display("  output samples   %0d", samples);
 
         $display("errors = %0d", errors);
