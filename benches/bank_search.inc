@@ -9,14 +9,13 @@ let search_stop1 = search_start + segment
 let search_stop2 = search_start + 2 * segment
 let search_stop3 = search_start + 3 * segment
 let search_stop4 = search_start + 4 * segment
-let search_stop5 = search_start + 5 * segment
 stop when time=$&search_start
 stop when time=$&search_stop1
 stop when time=$&search_stop2
 stop when time=$&search_stop3
 stop when time=$&search_stop4
-stop when time=$&search_stop5
 stop when time=$&settled
+option klu
 tran 10p $&run_end 0 10p
 
 * Pick the target
@@ -35,9 +34,18 @@ if search_mode eq 2
 end
 
 * Keep each bank bit whose predicted LO stays above the target, MSB first
-* A higher code adds capacitance, so the LO falls as the code rises.
+* A higher code adds capacitance, so the LO falls as the code rises. Each code's LO is kept for
+* the choice below.
 let bank_code = 0
 let search_step = 0
+let lo_code0 = 0
+let lo_code1 = 0
+let lo_code2 = 0
+let lo_code3 = 0
+let lo_code4 = 0
+let lo_code5 = 0
+let lo_code6 = 0
+let lo_code7 = 0
 foreach bit 4 2 1
   let trial = bank_code + $bit
   let bank_bit2 = floor(trial / 4)
@@ -57,39 +65,38 @@ foreach bit 4 2 1
   meas tran search_first when vlo=0 rise=1 from=$&segment_start to=$&segment_stop
   meas tran search_last when vlo=0 rise=21 from=$&segment_start to=$&segment_stop
   let search_lo = 20 / (search_last - search_first)
+  let lo_code$&trial = search_lo
   echo bank search: code $&trial at $&search_lo Hz
   if search_lo + pushing * (start_bank - trial) gt bank_target
     let bank_code = trial
   end
 end
 
-* Measure the two codes either side of the target
+* Take the two codes either side of the target
+* The binary search has measured both, except code 0 when every bit was dropped, which the fourth
+* segment measures.
 let code_above = bank_code
 if code_above gt 6
   let code_above = 6
 end
-foreach side 0 1
-  let trial = code_above + $side
-  let bank_bit2 = floor(trial / 4)
-  let bank_bit1 = floor(trial / 2) - 2 * bank_bit2
-  let bank_bit0 = trial - 2 * floor(trial / 2)
-  let bank_pin0 = vddv * bank_bit0
-  let bank_pin1 = vddv * bank_bit1
-  let bank_pin2 = vddv * bank_bit2
-  alter vbank0 dc = $&bank_pin0
-  alter vbank1 dc = $&bank_pin1
-  alter vbank2 dc = $&bank_pin2
+let fourth_used = 0
+if lo_code0 eq 0 and code_above eq 0
+  alter vbank0 dc = 0
+  alter vbank1 dc = 0
+  alter vbank2 dc = 0
   resume
-  let search_step = search_step + 1
-  let segment_stop = search_start + search_step * segment
-  let segment_start = segment_stop - 10n
+  let segment_start = search_stop4 - 10n
   let vlo = v(xdut.lop) - v(xdut.lon)
-  meas tran search_first when vlo=0 rise=1 from=$&segment_start to=$&segment_stop
-  meas tran search_last when vlo=0 rise=21 from=$&segment_start to=$&segment_stop
-  let side_lo = 20 / (search_last - search_first)
-  let search_lo$side = side_lo
-  echo bank search: code $&trial at $&side_lo Hz
+  meas tran search_first when vlo=0 rise=1 from=$&segment_start to=$&search_stop4
+  meas tran search_last when vlo=0 rise=21 from=$&segment_start to=$&search_stop4
+  let lo_code0 = 20 / (search_last - search_first)
+  echo bank search: code 0 at $&lo_code0 Hz
+  let fourth_used = 1
 end
+let trial = code_above
+let search_lo0 = lo_code$&trial
+let trial = code_above + 1
+let search_lo1 = lo_code$&trial
 
 * Predict each code's LO after its own calibration
 let predicted0 = search_lo0 + pushing * (start_bank - code_above)
@@ -120,7 +127,7 @@ if (search_mode eq 2) and (not below_in_band) and above_in_band
 end
 echo bank search: picked code $&bank_code
 
-* Set the picked code and run to the settled point
+* Set the picked code and run to the settled point, through the fourth pause where it was not used
 let bank_bit2 = floor(bank_code / 4)
 let bank_bit1 = floor(bank_code / 2) - 2 * bank_bit2
 let bank_bit0 = bank_code - 2 * floor(bank_code / 2)
@@ -131,6 +138,9 @@ alter vbank0 dc = $&bank_pin0
 alter vbank1 dc = $&bank_pin1
 alter vbank2 dc = $&bank_pin2
 resume
+if fourth_used eq 0
+  resume
+end
 
 * Measure the LO and read the tail code at the settled point
 let vlo = v(xdut.lop) - v(xdut.lon)

@@ -1,4 +1,4 @@
-"""Calibrated swing of one mismatch sample: its threshold from transistors, the search in the model."""
+"""Calibrated swing of one mismatch sample: its trip points from transistors, the search in the model."""
 
 import os
 import sys
@@ -27,7 +27,8 @@ def main():
     if not BAND[0] <= law["law_lo_hz"] <= BAND[1]:
         raise ValueError(f"bank {LAW_BANK} puts the LO at {law['law_lo_hz'] / 1e9:.4f} GHz, out of band")
 
-    values = {"temperature": float(os.environ["SIGNOFF_TEMP"]), "threshold": threshold["threshold_v"]}
+    values = {"temperature": float(os.environ["SIGNOFF_TEMP"])}
+    values.update(model_blocks.trip_points(threshold))
     values.update({name: law[name] for name in ("base_current", "unit_current", "tank_resistance", "swing_limit", "settle_ns")})
     model_blocks.write_parameters(folder, values)
     figures, _ = model_blocks.run_model(folder, ["+calibrate_only"])

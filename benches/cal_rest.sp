@@ -1,19 +1,23 @@
 * cal_rest: calibration from rest, EN 1 ns before a clock edge
 .include ../cells/flex_tank.spice
 
-.param vdd=1.8
-.param t_search=360n t_segment=30n t_settled=880n t_end=900n
+.param vdd=1.8 vref=1.2
+.param t_search=95n t_segment=20n t_slow_clock=210n t_settled=540n t_end=560n
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-vref vref_src 0 1.2
+vref vref_src 0 {vref}
 rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* The first calibration only sets the tail code for the bank search, so it runs at 80 MHz to save
+* time. The measured calibration runs at 20 MHz. Both clocks are low at the switch-over.
+vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 5.25n 12.5n)
+vclk_slow clk_slow 0 pulse(0 {vdd} {t_slow_clock} 1n 1n 24n 50n)
+bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
 
-* Enable: a first calibration on bank 3 and the bank search, off for 37 ns so the tank comes to rest,
-* then EN crossing at 549.5 ns, 1 ns before the clock edge at 550.5 ns
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 512n {vdd} 513n 0 549n 0 550n {vdd})
+* Enable: a first calibration on bank 3 and the bank search, off for 33 ns so the tank comes to rest,
+* then EN crossing at 209.5 ns, 1 ns before the clock edge at 210.5 ns
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
 ren en_src en 50
 
 vbank0 bank0 0 dc {vdd}
@@ -35,7 +39,7 @@ cbbn bbn 0 0.5p
 
 * Kicks: 2 mA for the search's calibration, then only 10 uV for the one from rest
 ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
-ikick2 xdut.lop xdut.lon pulse(0 50n 551n 10p 10p 0.2n 1)
+ikick2 xdut.lop xdut.lon pulse(0 50n {t_slow_clock + 1n} 10p 10p 0.2n 1)
 
 .csparam vddv={vdd}
 .csparam start_bank=3
@@ -44,7 +48,7 @@ ikick2 xdut.lop xdut.lon pulse(0 50n 551n 10p 10p 0.2n 1)
 .csparam segment={t_segment}
 .csparam settled={t_settled}
 .csparam run_end={t_end}
-.csparam enable_after={t_search + 5 * t_segment}
+.csparam enable_after={t_search + 4 * t_segment}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -29,7 +29,8 @@ def main():
     centre = min(range(8), key=lambda bank: abs(lo[bank] - 2.44e9))
     law = model_blocks.swing_law(folder, centre)
     values.update({name: law[name] for name in ("base_current", "unit_current", "tank_resistance", "swing_limit", "settle_ns", "pushing_hz")})
-    values["threshold"] = model_blocks.threshold(folder)["threshold_v"]
+    threshold = model_blocks.threshold(folder)
+    values.update(model_blocks.trip_points(threshold))
     values.update(model_blocks.network(folder))
     values.update(model_blocks.mixer(folder))
     values.update(model_blocks.amplifier(folder))
@@ -45,7 +46,8 @@ def main():
     print(f"law_bank_code = {centre}")
     print(f"law_tank_resistance_ohm = {law['tank_resistance']:.1f}")
     print(f"law_swing_limit_v = {law['swing_limit']:.4f}")
-    print(f"threshold_v = {values['threshold']:.5f}")
+    print(f"threshold_v = {threshold['threshold_v']:.5f}")
+    print(f"threshold_direction_mv = {threshold['threshold_direction_mv']:.3f}")
     for name in PRINTED:
         print(f"{name} = {figures[name]:g}")
 

@@ -2,16 +2,20 @@
 .include ../cells/flex_tank.spice
 
 .param vdd=1.8 amp=1m
-.param t_search=360n t_segment=30n t_settled=930n t_window=950n t_end=1150n
+.param t_search=95n t_segment=20n t_slow_clock=200n t_settled=580n t_window=600n t_end=700n
 
 * Whole circuit: a first calibration on bank 3, the bank search, then a calibration on the picked code
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vref vref_src 0 1.2
 rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* The first calibration only sets the tail code for the bank search, so it runs at 80 MHz to save
+* time. The measured calibration runs at 20 MHz. Both clocks are low at the switch-over.
+vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 5.25n 12.5n)
+vclk_slow clk_slow 0 pulse(0 {vdd} {t_slow_clock} 1n 1n 24n 50n)
+bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 512n {vdd} 513n 0 551n 0 552n {vdd})
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock + 1n} 0 {t_slow_clock + 2n} {vdd})
 ren en_src en 50
 vbank0 bank0 0 dc {vdd}
 vbank1 bank1 0 dc {vdd}
@@ -35,7 +39,7 @@ xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
-ikick2 xdut.lop xdut.lon pulse(0 2m 556n 50p 50p 0.2n 1)
+ikick2 xdut.lop xdut.lon pulse(0 2m {t_slow_clock + 6n} 50p 50p 0.2n 1)
 
 .csparam vddv={vdd}
 .csparam start_bank=3

@@ -10,8 +10,10 @@ import numpy as np
 
 import measure
 
-EDGE_WINDOW = 200e-9
 SERIES_RESISTANCE = 25.0
+DECISIONS = 4
+DETECTOR_PERIODS = 5
+PERIOD_END_GUARD = 0.5e-9
 
 
 def main():
@@ -22,10 +24,8 @@ def main():
     amplitude = measure.logged_value(log, "source_amplitude")
     tone = measure.logged_value(log, "tone_ghz") * 1e9
     probe_windows = [(measure.logged_value(log, f"probe_window{k}_start"), measure.logged_value(log, f"probe_window{k}_stop")) for k in (1, 2)]
-    tone_off = measure.logged_value(log, "tone_off")
     enable_after = measure.logged_value(log, "enable_after")
     edge_start = measure.logged_value(log, "edge_start")
-    edge_window_start = measure.logged_value(log, "edge_window_start")
     print(f"reading {folder / 'rf.txt'}", file=sys.stderr)
     w = measure.read_wrdata(folder / "rf.txt")
     t = w["time"]
@@ -43,7 +43,7 @@ def main():
     code = measure.held_code(t, [w[f"v(tail{bit})"] for bit in range(4)], done + 20e-9, vdd)
 
     # LO and conversion gain in the window after DONE
-    start = done + 50e-9
+    start = done + 40e-9
     f_lo = measure.lo_frequency(t, lop, lon, start, start + 200e-9)
     f_if = abs(tone - f_lo)
     baseband = w["v(bbp)"] - w["v(bbn)"]
@@ -53,12 +53,35 @@ def main():
     tank = w["v(xdut.xp)"] - w["v(xdut.xn)"]
     tank_amplitude, _ = measure.fit_tone(t, tank, tone, start, periods=2 * tone / f_if, extra=(f_lo,))
 
-    # gain with the tone exactly at the band edge, over up to two IF periods
+    # gain with the probe exactly at the band edge, over both probe windows
+    # The probe's phase step reaches the IF with the sign of the probe's offset from the LO.
+    baseband_windows = []
     edge_if = abs(edge_hz - f_lo)
-    edge_periods = min(2.0, EDGE_WINDOW * edge_if)
-    if edge_window_start + edge_periods / edge_if > tone_off:
-        raise ValueError("edge window ends after the tone stops")
-    edge_output, _ = measure.fit_tone(t, baseband, edge_if, edge_window_start, periods=edge_periods)
+    for window_start, window_stop in probe_windows:
+        points = int(np.ceil((window_stop - window_start) * edge_if * 256)) + 64
+        baseband_windows.append(measure.uniform_window(t, baseband, window_start, window_stop, points))
+    edge_output = abs(measure.probe_phasor(baseband_windows, edge_if, sign=1 if edge_hz > f_lo else -1))
+
+    # detector settling and comparator regeneration at each decision
+    clock = w["v(clk)"]
+    gap = w["v(xdut.det)"] - w["v(xdut.ref)"]
+    regenerated = np.maximum(w["v(xdut.xcmp.outp)"], w["v(xdut.xcmp.outn)"])
+    _, falls = measure.crossings(t, clock, vdd / 2, "falling")
+    falls = falls[falls > mid_code + 50e-9][:DECISIONS]
+    if len(falls) < DECISIONS:
+        raise ValueError(f"only {len(falls)} decisions after the mid code")
+    span = DETECTOR_PERIODS / f_lo
+    settle, regeneration, margin = [], [], []
+    for number, decision in enumerate(falls, start=1):
+        period_end = measure.crossing_time(t, clock, vdd / 2, decision, "rising") - PERIOD_END_GUARD
+        at_decision = measure.window_mean(t, gap, decision - span, decision)
+        at_end = measure.window_mean(t, gap, period_end - span, period_end)
+        regenerated_at = measure.crossing_time(t, regenerated, vdd / 2, decision, "rising")
+        print(f"det_gap_decision{number}_mv = {1e3 * at_decision:.3f}")
+        print(f"det_gap_end{number}_mv = {1e3 * at_end:.3f}")
+        settle.append(abs(at_end - at_decision))
+        regeneration.append(regenerated_at - decision)
+        margin.append(period_end + PERIOD_END_GUARD - regenerated_at)
 
     # switch overlap against the replica threshold
     threshold = measure.window_mean(t, w["v(xdut.vg)"] - w["v(xdut.vcm)"], done + 20e-9, done + 40e-9)
@@ -103,6 +126,9 @@ def main():
     print(f"switch_duty = {duty:.4f}")
     print(f"all_on_share = {all_on:.4f}")
     print(f"switch_threshold_v = {threshold:.4f}")
+    print(f"det_settle_mv = {1e3 * max(settle):.3f}")
+    print(f"cmp_regeneration_ns = {1e9 * max(regeneration):.3f}")
+    print(f"cmp_margin_ns = {1e9 * min(margin):.3f}")
 
 
 if __name__ == "__main__":

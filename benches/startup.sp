@@ -2,7 +2,7 @@
 .include ../cells/flex_tank.spice
 
 .param vdd=1.8
-.param t_search=100n t_segment=30n t_settled=420n t_end=600n
+.param t_search=60n t_segment=20n t_settled=250n t_end=400n
 
 * Supplies and references
 vdd vdd 0 {vdd}
@@ -13,8 +13,8 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
 
 * Enable: the bank search on the base current, then a start from rest on the picked code at
-* 301.5 ns and one on bank 7 at 451.5 ns, each 1 ns after a clock edge
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 252n {vdd} 253n 0 301n 0 302n {vdd} 422n {vdd} 423n 0 451n 0 452n {vdd})
+* 151.5 ns and one on bank 7 at 301.5 ns, each 1 ns after a clock edge
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 142n {vdd} 143n 0 151n 0 152n {vdd} 252n {vdd} 253n 0 301n 0 302n {vdd})
 ren en_src en 50
 
 * Base current only: tail code 0
@@ -40,8 +40,8 @@ vdone done 0 0
 
 * Kicks: 2 mA for the search, then 10 uV (50 nA for 0.2 ns into about 1 pF) for each start
 ikick xdut.lop xdut.lon pulse(0 2m 6n 50p 50p 0.2n 1)
-ikick2 xdut.lop xdut.lon pulse(0 50n 303n 10p 10p 0.2n 1)
-ikick3 xdut.lop xdut.lon pulse(0 50n 453n 10p 10p 0.2n 1)
+ikick2 xdut.lop xdut.lon pulse(0 50n 153n 10p 10p 0.2n 1)
+ikick3 xdut.lop xdut.lon pulse(0 50n 303n 10p 10p 0.2n 1)
 
 .csparam vddv={vdd}
 .csparam start_bank=3
@@ -64,8 +64,8 @@ alter vbank0 dc = $&vddv
 alter vbank1 dc = $&vddv
 alter vbank2 dc = $&vddv
 resume
-meas tran tail_node_v avg v(xdut.tailn) from=370n to=420n
-meas tran nbias_v avg v(xdut.nbias) from=280n to=300n
+meas tran tail_node_v avg v(xdut.tailn) from=220n to=250n
+meas tran nbias_v avg v(xdut.nbias) from=145n to=150n
 wrdata startup.txt v(xdut.lop) v(xdut.lon) v(en)
 .endc
 .end

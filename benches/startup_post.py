@@ -11,7 +11,7 @@ import numpy as np
 import measure
 
 # name, EN rises after, settled-swing window
-STARTS = (("inband", 290e-9, 370e-9, 420e-9), ("bank7", 440e-9, 550e-9, 600e-9))
+STARTS = (("inband", 145e-9, 220e-9, 250e-9), ("bank7", 290e-9, 370e-9, 400e-9))
 
 
 def main():

@@ -8,8 +8,9 @@
 .include ../cells/peak_detector.spice
 
 .param vdd=1.8 bank=3 code_a=4 code_b=12
-* Each code settles within 30 ns of a step; the swing is taken over the last 15 ns of each
-.param t_switch=50n t_end=100n
+* Each code settles within 20 ns of a step at the typical corner; the swing is taken over the last
+* 15 ns of each
+.param t_switch=35n t_end=70n
 
 * Supplies and references
 vdd vdd 0 {vdd}

@@ -1,30 +1,35 @@
-* threshold: swing at which the comparator flips, with mismatch
+* threshold: trip point of the calibration loop from above and from below, with mismatch
 .include ../cells/bias.spice
 .include ../cells/peak_detector.spice
 .include ../cells/comparator.spice
 
-.param vdd=1.8
-.param amp=1.2 clocked=1
+.param vdd=1.8 vref=1.2
+.param amp=1.2 step=0.13 tenv=1.5n cm_per_swing=-0.4
 .param lo_dc={vdd - 0.55}
 
 * Supplies and references
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-vref vref_src 0 1.2
+vref vref_src 0 {vref}
 rref vref_src vref 1k
 ven en 0 {vdd}
 vdone done 0 0
 
-* Clock
-* It starts high, so the core starts in reset, and falls at 25 and 75 ns.
-* With clocked=0 it stays high and the hold nodes settle without kicks.
-vclk clk_src 0 pulse({vdd} {vdd * (1 - clocked)} 25n 1n 1n 24n 50n)
+* Clock as in the loop
+* It starts high, so the core starts in reset, and falls once at 5 ns as for the decision before.
+* The code steps on the rising edge at 30 ns and the comparator decides on the falling edge at
+* 55 ns, 25 ns later.
+vclk clk_src 0 pulse({vdd} 0 5n 1n 1n 24n 50n)
 rclk clk_src clk 50
 
 * Tank
-* amp is the differential peak of the sources, each behind the tank's 300 ohm a side
-vlop lop_src 0 sin({lo_dc} {amp / 2} 2.44g)
-vlon lon_src 0 sin({lo_dc} {-amp / 2} 2.44g)
+* The differential peak of the sources is amp + step until the code step at 30.5 ns, then settles
+* to amp with the tank's own envelope time constant. The tank's common mode moves against the swing,
+* as the pairs' gate-source voltages follow the tail current. Each source sits behind 300 ohm.
+benv env 0 v = {amp} + {step} * exp(-max(time - 30.5n, 0) / {tenv})
+bcm cm 0 v = {lo_dc} + {cm_per_swing} * (v(env) - {amp} - {step})
+blop lop_src 0 v = v(cm) + v(env) / 2 * sin(6.283185307 * 2.44e9 * time)
+blon lon_src 0 v = v(cm) - v(env) / 2 * sin(6.283185307 * 2.44e9 * time)
 rlop lop_src lop 300
 rlon lon_src lon 300
 
@@ -38,12 +43,7 @@ ccmp cmp 0 10f
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .csparam vddv={vdd}
-.csparam mismatch_on={MC_MM_SWITCH}
-.csparam mismatch_nfet={sw_mm_vth0_sky130_fd_pr__nfet_01v8}
-.csparam mismatch_nfet_lvt={sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt}
-.csparam mismatch_pfet={sw_mm_vth0_sky130_fd_pr__pfet_01v8}
-.csparam mismatch_pfet_lvt={sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
-.csparam mismatch_res={sw_mm_sky130_fd_pr__res_high_po}
+.csparam largest_step={step}
 .control
 set num_threads=1
 set wr_singlescale
@@ -51,107 +51,43 @@ set wr_vecnames
 option reltol=1e-4
 save v(det) v(ref) v(cmp) v(lop) v(lon)
 
-* Average DET - REF over five LO periods up to the second falling clock edge
-* The settled runs, without the clock, take the same window 20 ns earlier.
-let decide = 75.5n
+* Average DET - REF over five LO periods up to the decision
+let decide = 55.5n
 let window_start = decide - 5 / 2.44e9
-let run_end = 78n
-let settle_end = 58n
-let settle_window_end = decide - 20n
-let settle_window_start = window_start - 20n
+let run_end = 58n
 
 * Keep every result in the constant plot
 * A failed measure keeps its old value, so each one starts from 1e3 and is checked.
-let amp_low = 1.16
-let amp_high = 1.28
+let step_size = largest_step
+let direction = 1
+let step_try = 0
 let amp_try = 0
 let gap_meas = 0
 let cmp_try = 0
-let gap_side0 = 0
-let gap_side1 = 0
-let amp_nominal = 0
-let amp_settled = 0
-let slope = 0
-let pass = 0
-let flip_low = 0
-let flip_high = 0
+let flip_low = 1.19
+let flip_high = 1.25
 let gap_flip_low = 0
 let gap_flip_high = 0
 let cmp_low = 1
 let cmp_high = 0
 let tries = 0
-let step = 0
-let amp_last = 0
-let gap_last = 0
+let halving = 0
+let amp_above = 0
+let offset_gap = 0
+let below_low = 0
+let below_high = 0
+let gap_below_low = 0
+let gap_below_high = 0
+let amp_below = 0
+let amp_scale_source = 0
 
-* Keep the kit's mismatch coefficients, the .csparam copies change with each reset
-let keep_nfet = mismatch_nfet
-let keep_nfet_lvt = mismatch_nfet_lvt
-let keep_pfet = mismatch_pfet
-let keep_pfet_lvt = mismatch_pfet_lvt
-let keep_res = mismatch_res
-let keep_on = mismatch_on
-let decision_slope = 0
-let amp_flip = 0
-let amp_decision = 0
-
-* Settle without the clock at two swings, first the nominal circuit, then the sample
-* The run's header sets MC_MM_SWITCH again after the deck, so the nominal pass zeroes
-* each device family's mismatch coefficient instead. Without mismatch it is left out.
-alterparam clocked=0
-if keep_on eq 0
-  let pass = 1
-end
-while pass lt 2
-  if pass eq 0
-    alterparam sw_mm_vth0_sky130_fd_pr__nfet_01v8=0
-    alterparam sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt=0
-    alterparam sw_mm_vth0_sky130_fd_pr__pfet_01v8=0
-    alterparam sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt=0
-    alterparam sw_mm_sky130_fd_pr__res_high_po=0
-  else
-    alterparam sw_mm_vth0_sky130_fd_pr__nfet_01v8=$&keep_nfet
-    alterparam sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt=$&keep_nfet_lvt
-    alterparam sw_mm_vth0_sky130_fd_pr__pfet_01v8=$&keep_pfet
-    alterparam sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt=$&keep_pfet_lvt
-    alterparam sw_mm_sky130_fd_pr__res_high_po=$&keep_res
-  end
-  foreach side 0 1
-    let amp_try = amp_low + $side * (amp_high - amp_low)
-    alterparam amp=$&amp_try
-    reset
-    tran 20p $&settle_end 0 10p
-    let gap = v(det) - v(ref)
-    let gap_meas = 1e3
-    meas tran gap_meas avg gap from=$&settle_window_start to=$&settle_window_end
-    if abs(gap_meas) gt 1
-      echo threshold: settled measure failed
-      quit 1
-    end
-    let gap_side$side = gap_meas
-  end
-  let slope = (gap_side1 - gap_side0) / (amp_high - amp_low)
-  if pass eq 0
-    let amp_nominal = amp_low - gap_side0 / slope
-  else
-    let amp_settled = amp_low - gap_side0 / slope
-  end
-  if keep_on eq 0
-    let amp_nominal = amp_settled
-  end
-  let pass = pass + 1
-end
-wrdata threshold_tank.txt v(lop) v(lon)
-print amp_high
-
-* Bracket the flip with the clock running
-alterparam clocked=1
-let flip_low = amp_settled - 0.02
-let flip_high = amp_settled + 0.02
+* Bracket the flip approached from above, the case of a cleared bit
+let step_try = step_size
+alterparam step=$&step_try
 while cmp_low gt 0.5 and tries lt 4
   alterparam amp=$&flip_low
   reset
-  tran 20p $&run_end 0 10p
+  tran 20p $&run_end 0 20p
   let cmp_low = v(cmp)[length(time) - 1] / vddv
   let gap = v(det) - v(ref)
   let gap_meas = 1e3
@@ -159,7 +95,7 @@ while cmp_low gt 0.5 and tries lt 4
   let gap_flip_low = gap_meas
   if cmp_low gt 0.5
     let flip_high = flip_low
-    let flip_low = flip_low - 0.03
+    let flip_low = flip_low - 0.04
   end
   let tries = tries + 1
 end
@@ -167,7 +103,7 @@ let tries = 0
 while cmp_high lt 0.5 and tries lt 4
   alterparam amp=$&flip_high
   reset
-  tran 20p $&run_end 0 10p
+  tran 20p $&run_end 0 20p
   let cmp_high = v(cmp)[length(time) - 1] / vddv
   let gap = v(det) - v(ref)
   let gap_meas = 1e3
@@ -175,24 +111,21 @@ while cmp_high lt 0.5 and tries lt 4
   let gap_flip_high = gap_meas
   if cmp_high lt 0.5
     let flip_low = flip_high
-    let flip_high = flip_high + 0.03
+    let flip_high = flip_high + 0.04
   end
   let tries = tries + 1
 end
 if cmp_low gt 0.5 or cmp_high lt 0.5 or abs(gap_flip_low) gt 1 or abs(gap_flip_high) gt 1
-  echo threshold: no flip bracketed
+  echo threshold: no flip bracketed from above
   quit 1
 end
-let decision_slope = (gap_flip_high - gap_flip_low) / (flip_high - flip_low)
 
 * Halve the bracket six times
-let amp_last = flip_low
-let gap_last = gap_flip_low
-while step lt 6
+while halving lt 6
   let amp_try = (flip_low + flip_high) / 2
   alterparam amp=$&amp_try
   reset
-  tran 20p $&run_end 0 10p
+  tran 20p $&run_end 0 20p
   let cmp_try = v(cmp)[length(time) - 1] / vddv
   let gap = v(det) - v(ref)
   let gap_meas = 1e3
@@ -201,19 +134,62 @@ while step lt 6
     echo threshold: decision measure failed
     quit 1
   end
-  let amp_last = amp_try
-  let gap_last = gap_meas
   if cmp_try gt 0.5
     let flip_high = amp_try
+    let gap_flip_high = gap_meas
   else
     let flip_low = amp_try
+    let gap_flip_low = gap_meas
   end
-  let step = step + 1
+  let halving = halving + 1
 end
-let amp_flip = (flip_low + flip_high) / 2
-let amp_decision = amp_last - gap_last / decision_slope
+let amp_above = (flip_low + flip_high) / 2
+let offset_gap = (gap_flip_low + gap_flip_high) / 2
+wrdata threshold_tank.txt v(lop) v(lon)
+let amp_scale_source = amp_try + step_size
+
+* Approach from below, the case of a kept bit
+* Two runs 10 mV either side of the flip from above must bracket the flip again. The trip point
+* is where DET - REF at the decision reaches the comparator's offset found from above.
+let step_try = -step_size
+alterparam step=$&step_try
+let below_low = amp_above - 0.01
+let below_high = amp_above + 0.01
+let cmp_low = 1
+let cmp_high = 0
+let tries = 0
+while (cmp_low gt 0.5 or cmp_high lt 0.5) and tries lt 3
+  alterparam amp=$&below_low
+  reset
+  tran 20p $&run_end 0 20p
+  let cmp_low = v(cmp)[length(time) - 1] / vddv
+  let gap = v(det) - v(ref)
+  let gap_meas = 1e3
+  meas tran gap_meas avg gap from=$&window_start to=$&decide
+  let gap_below_low = gap_meas
+  alterparam amp=$&below_high
+  reset
+  tran 20p $&run_end 0 20p
+  let cmp_high = v(cmp)[length(time) - 1] / vddv
+  let gap = v(det) - v(ref)
+  let gap_meas = 1e3
+  meas tran gap_meas avg gap from=$&window_start to=$&decide
+  let gap_below_high = gap_meas
+  if cmp_low gt 0.5
+    let below_low = below_low - 0.02
+  end
+  if cmp_high lt 0.5
+    let below_high = below_high + 0.02
+  end
+  let tries = tries + 1
+end
+if cmp_low gt 0.5 or cmp_high lt 0.5 or abs(gap_below_low) gt 1 or abs(gap_below_high) gt 1
+  echo threshold: no flip bracketed from below
+  quit 1
+end
+let amp_below = below_low + (offset_gap - gap_below_low) * (below_high - below_low) / (gap_below_high - gap_below_low)
 
 * Report in source amplitude, the post script scales to the tank swing
-print amp_nominal amp_settled amp_decision amp_flip slope decision_slope
+print amp_scale_source amp_above amp_below offset_gap step_size
 .endc
 .end

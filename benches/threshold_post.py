@@ -1,4 +1,4 @@
-"""Threshold swing and offsets from the threshold bench."""
+"""Trip points of the calibration loop from the threshold bench."""
 
 import os
 import sys
@@ -8,31 +8,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure
 
-LOGGED = ("amp_high", "amp_nominal", "amp_settled", "amp_decision", "amp_flip", "slope")
+LOGGED = ("amp_scale_source", "amp_above", "amp_below", "offset_gap", "step_size")
+SCALE_WINDOW = (12e-9, 29e-9)
 
 
 def figures(log, tank_file):
     value = {name: measure.logged_value(log, name) for name in LOGGED}
 
-    # scale source amplitude to the tank's own swing, from the last settled run
+    # scale source amplitude to the tank's own swing, before the step of the last run from above
     w = measure.read_wrdata(tank_file)
-    swing = measure.differential_swing(w["time"], w["v(lop)"], w["v(lon)"], 30e-9, 55e-9)
-    scale = swing / value["amp_high"]
+    swing = measure.differential_swing(w["time"], w["v(lop)"], w["v(lon)"], *SCALE_WINDOW)
+    scale = swing / value["amp_scale_source"]
 
-    settled = scale * value["amp_settled"]
-    decision = scale * value["amp_decision"]
-    flip = scale * value["amp_flip"]
+    above = scale * value["amp_above"]
+    below = scale * value["amp_below"]
     return {
         "tank_scale": scale,
-        "threshold_v": flip,
-        "threshold_settled_v": settled,
-        "threshold_decision_v": decision,
-        "kickback_residue_v": decision - settled,
-        "detector_offset_v": settled - scale * value["amp_nominal"],
-        "comparator_offset_v": flip - decision,
-        # the comparator's own offset at its inputs, DET - REF at the flip
-        "comparator_input_offset_mv": 1e3 * value["slope"] * (value["amp_flip"] - value["amp_decision"]),
-        "detector_slope": value["slope"] / scale,
+        "threshold_v": (above + below) / 2,
+        "threshold_above_v": above,
+        "threshold_below_v": below,
+        "threshold_direction_mv": 1e3 * abs(above - below),
+        "comparator_input_offset_mv": 1e3 * value["offset_gap"],
+        "step_v": scale * value["step_size"],
     }
 
 

@@ -3,12 +3,14 @@
 .subckt peak_detector LOP LON VREF DET REF NBIAS EN VDD VSS
 
 * Bias divider
-* The VB ratio sets the detection threshold (1.217 V differential peak at tt, 27 C).
-* Near 200 kohm in total keeps the VREF load at 6 uA and the Thevenin resistance low,
-* so the gates recover quickly from the tank DC step at enable.
-* The 0.7 um width halves the ratio mismatch of the narrow resistors.
-XRTOP VREF VB VSS sky130_fd_pr__res_high_po w=0.7 l=119.84
-XRBOT VB VSS VSS sky130_fd_pr__res_high_po w=0.7 l=280.16
+* The VB ratio sets the detection threshold (1.21 V differential peak at tt, 27 C).
+* A code step moves the tank's common mode by about 0.4 times the swing step, which the gate
+* couplings carry onto VB. The gates recover through VB's Thevenin resistance, so 40 kohm in all
+* (30 uA from VREF) keeps that near 3 ns. At 200 kohm it took 14 ns and a decision 25 ns after the
+* step read DET 2 mV from its settled level.
+* The 1.5 um width keeps the area, and with it the ratio mismatch, of the longer divider.
+XRTOP VREF VB VSS sky130_fd_pr__res_high_po w=1.5 l=52.0
+XRBOT VB VSS VSS sky130_fd_pr__res_high_po w=1.5 l=119.5
 
 * Gate bias and coupling
 XRBP VB GP VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ 25 kohm, 1.3 ns with the coupling cap
@@ -24,8 +26,11 @@ XMFN DH GN DET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.5
 XMRP DH VREF REF VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Hold capacitors
-XCHD DET VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, settling within 20 ns against ripple
-XCHR REF VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* With the followers near 0.2 V of peak overdrive, DET settles as C Vov / (2.5 I) after a code step,
+* and the preamplifier's input already adds about 0.2 pF. 0.1 pF keeps DET settled within 0.2 mV
+* 25 ns after a step in either direction, where 0.6 pF left 2.7 mV at ss_cold.
+XCHD DET VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCHR REF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same load as DET for the preamplifier
 
 * Bleed sinks
 * Each 10 uA sink is a 2x2 series-parallel array of NBIAS units to halve the mismatch of one unit.

@@ -114,3 +114,11 @@ A first run of the swing-law deck on the schematics put the LO of bank 3 at 2.60
 Load resistor at half length moved the amplifier gain by 2.5 dB
 ---------------------------------------------------------------
 The model-moving fault was first the bb_amp load resistors drawn at half their length, expected to cost 6 dB. The res_high_po end resistance does not scale with length, so the gain at 10 MHz fell only from 12.4 to 9.9 dB at tt, and at ff_cold it would stay above the 9 dB floor that the gain budget sets. The planted fault is now the tail device entered at a tenth of its width, which takes the gain to 0.6 to 1.3 dB.
+
+Calibration decided on a detector still settling
+------------------------------------------------
+At ss_cold, 2.48 GHz, the loop set code 2 at 800.5 ns and the comparator fired at 825.5 ns with DET - REF at +0.43 mV, heading for about -6 mV, so the bit was cleared and the part held code 1 (1.100 V) where the settled threshold gave code 2. At tt it held code 3 where the settled threshold gave code 4. The detector settled with a time constant of about 8 ns in either direction, not only when falling. The followers conduct near the peaks with about 0.2 V of overdrive, so DET settles as C Vov / (2.5 I), and DET carried 0.6 pF of hold capacitance besides the preamplifier's 0.2 pF. A step in the tail code also moves the tank's common mode by about 0.4 times the swing step. The gate couplings carried that step onto both follower gates, which recovered only through the VB divider's 84 kohm Thevenin resistance, in about 14 ns. The hold capacitors are now 0.1 pF and the divider 40 kohm in all, and DET moves by at most 0.24 mV between a decision and the end of its clock period at tt.
+
+Hold capacitors alone left 2 mV at tt
+-------------------------------------
+The first fix cut the hold capacitors to 0.25 pF, and a threshold testbench with a pure amplitude step read DET within 0.2 mV at the decision at tt and ss_cold. In the whole circuit at tt DET still moved by 2.0 mV after the decision that followed the MSB step. The difference was the tank's common-mode step, which the testbench did not have. The threshold testbench now moves the common mode against the swing as the tank does, and the divider resistance was cut to 40 kohm, which brought the residue to 0.24 mV.

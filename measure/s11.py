@@ -5,18 +5,21 @@ import numpy as np
 from .sampling import uniform_window
 
 
-def probe_phasor(windows, f_probe, f_image):
-    # window k carries the probe at phase k*pi/2 and the image at -k*pi/2
+def probe_phasor(windows, f_probe, f_image=None, sign=1):
+    # window k carries the probe at phase sign*k*pi/2 and the image, if any, at -k*pi/2
+    if sign not in (1, -1):
+        raise ValueError(f"the phase step's sign must be 1 or -1, not {sign!r}")
     blocks, values = [], []
     for k, (t, y) in enumerate(windows):
         shift = k * np.pi / 2
-        probe = 2 * np.pi * f_probe * t + shift
-        image = 2 * np.pi * f_image * t - shift
+        probe = 2 * np.pi * f_probe * t + sign * shift
+        columns = [np.cos(probe), -np.sin(probe)]
+        if f_image is not None:
+            image = 2 * np.pi * f_image * t - shift
+            columns += [np.cos(image), -np.sin(image)]
         offsets = np.zeros((len(t), len(windows)))
         offsets[:, k] = 1
-        blocks.append(
-            np.column_stack([np.cos(probe), -np.sin(probe), np.cos(image), -np.sin(image), offsets])
-        )
+        blocks.append(np.column_stack(columns + [offsets]))
         values.append(y)
 
     # solve Re{P e^jprobe} + Re{M e^jimage} + offset per window

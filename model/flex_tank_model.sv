@@ -142,20 +142,27 @@ endmodule
 
 // Peak detector, replica and clocked comparator
 // The comparator fires on the falling clock edge while armed (EN high, DONE low) and its output
-// latch holds in between, as in the transistor comparator.
+// latch holds in between, as in the transistor comparator. Its trip point is the one that the
+// loop sees after the swing rose or fell since the last rising edge.
 module detector_model (
     input  logic clk,
     input  logic en,
     input  logic done,
     input  real  swing,
-    input  real  threshold,
+    input  real  threshold_rising,
+    input  real  threshold_falling,
     output logic cmp
 );
 
+    real swing_at_edge = 0.0;
+
     initial cmp = 1'b0;
+
+    always @(posedge clk)
+        swing_at_edge = swing;
 
     always @(negedge clk)
         if (en && !done)
-            cmp <= swing > threshold;
+            cmp <= swing > (swing < swing_at_edge ? threshold_falling : threshold_rising);
 
 endmodule

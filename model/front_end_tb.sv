@@ -18,7 +18,7 @@ module front_end_tb;
     // Block parameters, written by the model bench
     real temperature;
     real base_current, unit_current, tank_resistance, swing_limit, settle_ns;
-    real threshold;
+    real threshold_rising, threshold_falling;
     real lo_bank [0:7];
     real sweep_code, pushing_hz;
     real network_f0 [0:7];
@@ -50,12 +50,13 @@ module front_end_tb;
     );
 
     detector_model detector (
-        .clk       (clk),
-        .en        (en),
-        .done      (done),
-        .swing     (swing),
-        .threshold (threshold),
-        .cmp       (cmp)
+        .clk               (clk),
+        .en                (en),
+        .done              (done),
+        .swing             (swing),
+        .threshold_rising  (threshold_rising),
+        .threshold_falling (threshold_falling),
+        .cmp               (cmp)
     );
 
     amp_cal search (

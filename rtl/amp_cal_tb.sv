@@ -89,12 +89,13 @@ module amp_cal_tb;
     );
 
     detector_model detector (
-        .clk       (clk),
-        .en        (en),
-        .done      (done),
-        .swing     (swing),
-        .threshold (threshold),
-        .cmp       (cmp_detector)
+        .clk               (clk),
+        .en                (en),
+        .done              (done),
+        .swing             (swing),
+        .threshold_rising  (threshold),
+        .threshold_falling (threshold),
+        .cmp               (cmp_detector)
     );
 
     amp_cal dut (

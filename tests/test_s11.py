@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import fit_tone, reflection, s11_two_windows
+from measure import fit_tone, probe_phasor, reflection, s11_two_windows, uniform_window
 
 F_PROBE = 2.401e9
 WINDOW = 100e-9
@@ -97,3 +97,45 @@ def test_rejects_bad_input():
         s11_two_windows(t, v, i, FIRST, SECOND, F_PROBE, F_PROBE / 2)
     with pytest.raises(ValueError, match="no probe current"):
         s11_two_windows(t, v, np.zeros_like(t), FIRST, SECOND, F_PROBE, F_PROBE - 1e6)
+
+
+# Baseband tone of a phase-stepped probe
+
+IF_WINDOWS = ((935e-9, 1015e-9), (1025e-9, 1105e-9))
+
+
+def stepped_baseband(f_if, step_sign, amplitude=0.013):
+    t = ragged_time(1110e-9, 1 / f_if / 400)
+    shift = np.where(t >= IF_WINDOWS[0][1], step_sign * np.pi / 2, 0.0)
+    offset = np.where(t >= IF_WINDOWS[0][1], 0.4e-3, -0.2e-3)
+    return t, amplitude * np.cos(2 * np.pi * f_if * t + 0.7 + shift) + offset
+
+
+def baseband_windows(t, y, points=400):
+    return [uniform_window(t, y, start, stop, points) for start, stop in IF_WINDOWS]
+
+
+@pytest.mark.parametrize("f_if", [6.4e6, 19.0e6, 73.6e6])
+@pytest.mark.parametrize("step_sign", [1, -1])
+def test_stepped_tone_amplitude(f_if, step_sign):
+    t, y = stepped_baseband(f_if, step_sign)
+
+    amplitude = abs(probe_phasor(baseband_windows(t, y), f_if, sign=step_sign))
+
+    assert 20 * np.log10(amplitude / 0.013) == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("step_sign", [1, -1])
+def test_stepped_tone_wrong_sign_is_off(step_sign):
+    t, y = stepped_baseband(6.4e6, step_sign)
+
+    amplitude = abs(probe_phasor(baseband_windows(t, y), 6.4e6, sign=-step_sign))
+
+    assert abs(20 * np.log10(amplitude / 0.013)) > 1.0
+
+
+def test_stepped_tone_rejects_bad_sign():
+    t, y = stepped_baseband(6.4e6, 1)
+
+    with pytest.raises(ValueError, match="sign"):
+        probe_phasor(baseband_windows(t, y), 6.4e6, sign=0)
