@@ -3,7 +3,7 @@
 
 .param vdd=1.8
 .param small=1m large=17.78m
-.param t_search=95n t_segment=20n t_slow_clock=200n t_settled=580n t_small=600n t_large=840n t_end=1060n
+.param t_search=95n t_segment=20n t_slow_clock=200n t_settled=530n t_small=550n t_large=790n t_end=1010n
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -17,7 +17,7 @@ bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
 
 * Enable: a first calibration on bank 3 and the bank search, off, then a calibration on the picked code
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock + 1n} 0 {t_slow_clock + 2n} {vdd})
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
 ren en_src en 50
 
 vbank0 bank0 0 dc {vdd}
