@@ -2,22 +2,22 @@
 .include ../cells/flex_tank.spice
 
 .param vdd=1.8 vref=1.2
-.param t_search=95n t_segment=20n t_slow_clock=210n t_settled=540n t_end=560n
+.param t_search=180n t_segment=20n t_slow_clock=310n t_settled=640n t_end=660n
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vref vref_src 0 {vref}
 rref vref_src vref 1k
-* The first calibration only sets the tail code for the bank search, so it runs at 80 MHz to save
+* The first calibration only sets the tail code for the bank search, so it runs at 40 MHz to save
 * time. The measured calibration runs at 20 MHz. Both clocks are low at the switch-over.
-vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 5.25n 12.5n)
+vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)
 vclk_slow clk_slow 0 pulse(0 {vdd} {t_slow_clock} 1n 1n 24n 50n)
 bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
 
-* Enable: a first calibration on bank 3 and the bank search, off for 33 ns so the tank comes to rest,
-* then EN crossing at 209.5 ns, 1 ns before the clock edge at 210.5 ns
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
+* Enable: a first calibration on bank 3 and the bank search, off for 48 ns so the tank comes to rest,
+* then EN crossing at 309.5 ns, 1 ns before the clock edge at 310.5 ns
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 261n {vdd} 262n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
 ren en_src en 50
 
 vbank0 bank0 0 dc {vdd}

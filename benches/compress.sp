@@ -3,21 +3,21 @@
 
 .param vdd=1.8
 .param small=1m large=17.78m
-.param t_search=95n t_segment=20n t_slow_clock=200n t_settled=530n t_small=550n t_large=790n t_end=1010n
+.param t_search=180n t_segment=20n t_slow_clock=285n t_settled=615n t_small=635n t_large=875n t_end=1095n
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vref vref_src 0 1.2
 rref vref_src vref 1k
-* The first calibration only sets the tail code for the bank search, so it runs at 80 MHz to save
+* The first calibration only sets the tail code for the bank search, so it runs at 40 MHz to save
 * time. The measured calibration runs at 20 MHz. Both clocks are low at the switch-over.
-vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 5.25n 12.5n)
+vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)
 vclk_slow clk_slow 0 pulse(0 {vdd} {t_slow_clock} 1n 1n 24n 50n)
 bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
 
 * Enable: a first calibration on bank 3 and the bank search, off, then a calibration on the picked code
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 261n {vdd} 262n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
 ren en_src en 50
 
 vbank0 bank0 0 dc {vdd}

@@ -2,20 +2,20 @@
 .include ../cells/flex_tank.spice
 
 .param vdd=1.8 amp=1m
-.param t_search=95n t_segment=20n t_slow_clock=200n t_settled=530n t_window=550n t_end=650n
+.param t_search=180n t_segment=20n t_slow_clock=285n t_settled=615n t_window=635n t_end=735n
 
 * Whole circuit: a first calibration on bank 3, the bank search, then a calibration on the picked code
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 vref vref_src 0 1.2
 rref vref_src vref 1k
-* The first calibration only sets the tail code for the bank search, so it runs at 80 MHz to save
+* The first calibration only sets the tail code for the bank search, so it runs at 40 MHz to save
 * time. The measured calibration runs at 20 MHz. Both clocks are low at the switch-over.
-vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 5.25n 12.5n)
+vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)
 vclk_slow clk_slow 0 pulse(0 {vdd} {t_slow_clock} 1n 1n 24n 50n)
 bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 261n {vdd} 262n 0 {t_slow_clock - 1n} 0 {t_slow_clock} {vdd})
 ren en_src en 50
 vbank0 bank0 0 dc {vdd}
 vbank1 bank1 0 dc {vdd}

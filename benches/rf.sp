@@ -3,12 +3,12 @@
 
 .param vdd=1.8 edge_ghz=2.40
 .param amp=1m vref=1.2
-* Timeline (ns): first calibration on bank 3 from EN at 1.5 on an 80 MHz clock, bank search 95 to 175
-* on the held code, EN low, measured calibration on the picked code from 201.5 (1 ns after a 20 MHz
-* clock edge), DONE near 550.7, tone 10 MHz from the LO from 580, then the probe at the band edge in
+* Timeline (ns): first calibration on bank 3 from EN at 1.5 on a 40 MHz clock, bank search 180 to 260
+* on the held code, EN low, measured calibration on the picked code from 286.5 (1 ns after a 20 MHz
+* clock edge), DONE near 635.7, tone 10 MHz from the LO from 665, then the probe at the band edge in
 * two windows, its phase stepped by 90 degrees between them
-.param t_search=95n t_segment=20n t_slow_clock=200n t_settled=580n
-.param t_edge=805n t_probe1=815n t_step=875n t_probe2=885n t_end=945n
+.param t_search=180n t_segment=20n t_slow_clock=285n t_settled=665n
+.param t_edge=890n t_probe1=900n t_step=960n t_probe2=970n t_end=1030n
 .csparam edge={edge_ghz}
 .csparam vddv={vdd}
 .csparam start_bank=3
@@ -32,16 +32,16 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 
 * Clock behind 50 ohm, 1 ns edges
-* The first calibration only sets the tail code for the bank search, so it runs at 80 MHz to save
+* The first calibration only sets the tail code for the bank search, so it runs at 40 MHz to save
 * time. The measured calibration runs at 20 MHz. Both clocks are low at the switch-over.
-vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 5.25n 12.5n)
+vclk_fast clk_fast 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)
 vclk_slow clk_slow 0 pulse(0 {vdd} {t_slow_clock} 1n 1n 24n 50n)
 bclk clk_src 0 v = time < {t_slow_clock - 15n} ? v(clk_fast) : v(clk_slow)
 rclk clk_src clk 50
 
 * Enable: a first calibration on bank 3 and the bank search, off for 25 ns, then the measured
 * calibration on the picked code, EN crossing 1 ns after a clock edge
-ven en_src 0 pwl(0 0 1n 0 2n {vdd} 176n {vdd} 177n 0 {t_slow_clock + 1n} 0 {t_slow_clock + 2n} {vdd})
+ven en_src 0 pwl(0 0 1n 0 2n {vdd} 261n {vdd} 262n 0 {t_slow_clock + 1n} 0 {t_slow_clock + 2n} {vdd})
 ren en_src en 50
 
 * Bank pins, set by the control block
