@@ -64,9 +64,11 @@ datasheet-curves: logic layout
 	$(PYTHON) scripts/plot_datasheet.py build/model_curves build/signoff/flex_tank/spec/values.csv
 
 # Each block's shortest bench at the crossings outside CI, logs in build/crossings/
-CROSSINGS := ff_hot_low ff_hot_high ss_cold_rc_low ff_cold_rc_high
-CROSSING_BENCHES := bb startup cal_rest noise threshold
+CROSSINGS := ff_hot_low ff_hot_high ss_cold_rc_low ff_cold_rc_high sf_cold_low fs_cold_low sf_hot_low fs_hot_low
+CROSSING_BENCHES := bb startup cal_rest noise threshold rf
 CELL_BENCHES := tail_dac:dac vco_core:vco_start freq_bank:bank mixer_quad:switch_ron
+VREF_CROSSINGS := ss_cold_vref_low ss_cold_vref_high
+VREF_BENCHES := threshold rf
 
 crossings: logic layout
 	mkdir -p build/crossings
@@ -78,6 +80,12 @@ crossings: logic layout
 	  for pair in $(CELL_BENCHES); do \
 	    cell=$${pair%%:*}; bench=$${pair##*:}; \
 	    signoff sim crossings/$$cell.toml $$bench --corner $$corner --out build/crossings/$$corner.$$cell \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	  done; \
+	done
+	for corner in $(VREF_CROSSINGS); do \
+	  for bench in $(VREF_BENCHES); do \
+	    signoff sim crossings/flex_tank.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner \
 	      > build/crossings/$$bench.$$corner.log 2>&1; \
 	  done; \
 	done

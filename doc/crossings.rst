@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The specification's ranges allow corners that the four sign-off corners do not cover. Each block's shortest bench was run once at four crossings, outside CI, by ``make crossings`` on commit 74770ee (2026-12-20), with the four core cells extracted. The crossings are defined in crossings/, which adds them to each configuration.
+The specification's ranges allow corners that the four sign-off corners do not cover. Each block's shortest bench was run once at four crossings, outside CI, by ``make crossings`` on commit 74770ee (2026-12-20), with the four core cells extracted. The crossings are defined in crossings/, which adds them to each configuration. The section on the settled detector and the input match below records the runs made after the detector and the input match changed.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,172 @@ At ss_cold_rc_low the bank search picked code 7 on the base current and code 6 a
 Mended at a crossing
 --------------------
 The first bb run at ff_hot_low and ff_hot_high (commit 0508ca8) had the cascode in triode, -0.098 V and -0.115 V below its Vdsat, and the amplifier's gain fell to 9.5 dB. Fast PMOS at 85 C has a low threshold, so the pair's source sat low and the output of about 0.5 V left no room for both devices. The pair's wells now tie to VDD, and the cascode gate comes from a replica that follows the output, not the cascode threshold. Both margins are kept as the project's rows bb_cascode_margin and bb_pair_margin at every corner.
+
+Settled detector and input match
+--------------------------------
+
+After the detector's hold capacitors and divider and the input match changed (commit 10bb3b9), the rf and threshold benches were run at the four crossings above and at four more, sf and fs at 1.62 V with res and cap high, at -20 C (sf_cold_low, fs_cold_low) and at 85 C (sf_hot_low, fs_hot_low). There fast NMOS junctions meet a slow-PMOS VCO, or the reverse, which is where the BANK-driven trim sits furthest from the LO. At the four skew crossings the bb, startup, cal_rest and noise benches and each drawn cell's bench ran too. All runs are ``signoff sim`` of the crossing configurations on commit 10bb3b9 (2026-12-21), with the jobs of ``make crossings`` run in parallel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 10 10 10 10 10 12
+
+   * - Crossing
+     - Bank
+     - LO (GHz)
+     - S11 2.40 (dB)
+     - S11 2.48 (dB)
+     - S11 before (dB)
+     - Gain (dB)
+     - Swing (V)
+     - Trip points (V)
+   * - ff_hot_low
+     - 3, 2
+     - 2.408, 2.460
+     - -16.50
+     - -19.55
+     - -13.82
+     - 20.82
+     - 1.208
+     - 1.2263, 1.2270
+   * - ff_hot_high
+     - 3
+     - 2.415
+     - -15.92
+     - -16.40
+     - -10.28
+     - 21.41
+     - 1.190
+     - 1.2272, 1.2278
+   * - ss_cold_rc_low
+     - 6
+     - 2.447
+     - -11.48
+     - -10.43
+     - -7.70
+     - 22.27
+     - 1.188
+     - 1.2425, 1.2429
+   * - ff_cold_rc_high
+     - 2
+     - 2.427
+     - -18.67
+     - -11.81
+     - -8.03
+     - 24.23
+     - 1.125
+     - 1.1563, 1.1575
+   * - sf_cold_low
+     - 3
+     - 2.410
+     - -14.85
+     - -10.02
+     - -6.89
+     - 23.96
+     - 1.119
+     - 1.1567, 1.1576
+   * - fs_cold_low
+     - 2
+     - 2.416
+     - -15.91
+     - -10.95
+     - -7.50
+     - 23.92
+     - 1.152
+     - 1.1697, 1.1712
+   * - sf_hot_low
+     - 2
+     - 2.428
+     - -23.36
+     - -14.36
+     - -9.12
+     - 22.70
+     - 1.133
+     - 1.1911, 1.1928
+   * - fs_hot_low
+     - 1
+     - 2.435
+     - -20.82
+     - -15.68
+     - -10.31
+     - 21.73
+     - 1.198
+     - 1.2069, 1.2091
+
+Gain is the worse edge, swing the calibrated swing, and the trip points are those approached from above and from below with the loop's timing (threshold bench, no mismatch). S11 before is the worse edge of the rf bench on commit ed51e65, before the input match was recentred. Every crossing holds S11 at most -10 dB, against -8 dB asked, gain at least 20.8 dB, and DET - REF within 0.53 mV between each decision and the end of its period. The comparator's output is ready at least 23.2 ns before the edge that samples it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench and figure
+     - Limit
+     - sf_cold_low
+     - fs_cold_low
+     - sf_hot_low
+     - fs_hot_low
+   * - bb: cascode margin over Vdsat (V)
+     - at least 0.05
+     - 0.339
+     - 0.197
+     - 0.215
+     - 0.114
+   * - bb: pair margin over Vdsat (V)
+     - at least 0.05
+     - 0.321
+     - 0.260
+     - 0.140
+     - 0.044 (missed)
+   * - bb: gain at 10 MHz (dB)
+     - at least 9
+     - 13.69
+     - 13.66
+     - 12.17
+     - 11.35
+   * - noise: DSB noise figure estimate (dB)
+     - at most 10
+     - 7.85
+     - 7.86
+     - 9.39
+     - 9.37
+   * - cal_rest: calibrated swing from rest (V)
+     - 1.056 to 1.344
+     - 1.119
+     - 1.152
+     - 1.133
+     - 1.198
+   * - startup: worse of in-band code and bank 7 (ns)
+     - at most 100
+     - 6.2
+     - 6.3
+     - 7.3
+     - 7.9
+   * - tail_dac: DNL (LSB)
+     - at most 0.5
+     - 0.0010
+     - 0.0016
+     - 0.0009
+     - 0.0014
+   * - vco_core: start-up with coil_vco (ns)
+     - at most 100
+     - 4.0
+     - 4.0
+     - 4.9
+     - 5.4
+   * - freq_bank: largest step (MHz)
+     - at most 80
+     - 68.1
+     - 65.9
+     - 67.9
+     - 65.7
+   * - mixer_quad: switch on-resistance (ohm)
+     - at most 125
+     - 52.9
+     - 54.6
+     - 81.6
+     - 85.9
+
+At fs_hot_low the bb_amp input pair keeps only 0.044 V over its Vdsat, under the project row's 0.05 V, while its gain (11.35 dB) and bandwidth (355 MHz) still hold. Fast PMOS at 85 C has the lowest threshold, so the replica-biased cascode sits closest to the pair there. It is not mended in this revision and stands in signoff/pending. The supply current after calibration, whose row is set at tt only, reads 4.01 to 4.04 mA at ff_hot_low and ff_hot_high.
+
+VREF 1% low (1.188 V) and 1% high (1.212 V) at ss_cold move the trip point from 1.1713 V to 1.162 and 1.180 V (threshold bench on commit 530c4e1, with the detector of this revision). The rf bench at both edges holds code 2 at 1.139 V at both settings, with DONE at 349.2 ns and S11 unchanged (-11.48 and -8.06 dB on commit 04ad192, before the input match was recentred).
+

@@ -44,7 +44,7 @@ Pins
      - 10 uA into a diode-connected NMOS
    * - VREF
      - bias input
-     - 1.2 V reference behind 1 kohm, sets the detection threshold
+     - 1.2 V reference behind 1 kohm, sets the detection threshold and draws 30 uA
    * - CLK
      - digital input
      - 20 MHz calibration clock
@@ -86,6 +86,9 @@ Operating conditions
    * - CLK
      - 20 MHz, 1 ns edges
      -
+   * - VREF
+     - 1.2 V within 3%, behind 1 kohm
+     - 1.188, 1.200 and 1.212 V at ss_cold
 
 The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Four crossings (ff at 1.62 V and 85 C, ff at 1.98 V and 85 C, ss at -20 C with res and cap low, ff at -20 C with res and cap high) were run once outside CI and are recorded in doc/crossings.rst.
 
@@ -111,6 +114,10 @@ The bias mirrors run from IBIAS whenever VDD is up, so no bias line slews at ena
 
 EN low clears the code and DONE at once, with no clock edge needed. DONE comes at most 400 ns after EN at every corner.
 
+Each decision comes 25 ns after the code change. By then the detector has settled within 0.3 mV of its final reading whichever way the swing moved, so the code does not depend on the direction of the last step. The hold capacitors are small (0.1 pF), and the divider that biases the follower gates is 40 kohm, so the common-mode step that each code change puts on the tank leaves the gates within about 3 ns. With the loop's own timing the trip point lies at 1.214 V at tt, 1.208 V at ss_hot, 1.171 V at ss_cold and 1.226 V at ff_cold, and the trip points reached from above and from below differ by 0.2 to 2.0 mV of swing (threshold bench, 2026-12-21). The held swing lies up to one tail step below the trip point.
+
+The trip point follows VREF. A 1% change of VREF moves it by 0.75% (1.162 and 1.180 V at ss_cold for VREF 1% low and high, threshold bench), and at both the part still holds code 2 at 1.139 V (rf bench, doc/crossings.rst). The lowest calibrated swing over the corners and a 3-sigma part is about 1.09 V, so you must hold VREF within 3% of 1.2 V to keep the swing inside its 12% window with margin.
+
 Changing BANK
 -------------
 
@@ -133,37 +140,37 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - Source
      - Run
    * - Conversion gain, 50 ohm source to BBP - BBN, 10 MHz IF (dB)
-     - 21.94
-     - 22.40
-     - 23.56
+     - 22.34
+     - 22.93
+     - 24.26
      - at least 18
      - extracted
      - A
    * - S11 at 2.40 and 2.48 GHz (dB)
-     - -14.50
-     - -9.97
-     - -8.15
-     - at most -8
+     - -18.75
+     - -14.41
+     - -11.70
+     - at most -8 (project row -9)
      - extracted
      - A
    * - LO after calibration (GHz)
      - 2.419
-     - 2.465
-     - 2.473
+     - 2.459
+     - 2.467
      - 2.40 to 2.48
      - extracted
      - A
    * - DSB noise figure at 1 MHz IF, estimate (dB)
-     - 7.91
-     - 8.70
-     - 9.65
+     - 7.77
+     - 8.46
+     - 9.37
      - at most 10
      - extracted
      - A
    * - Calibrated LO swing, differential peak (V)
-     - 1.100
-     - 1.161
-     - 1.183
+     - 1.139
+     - 1.197
+     - 1.197
      - 1.056 to 1.344
      - extracted
      - A
@@ -182,44 +189,44 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - extracted
      - A
    * - Supply current after calibration (mA)
-     - 2.99
-     - 3.47
+     - 3.07
+     - 3.56
      - 3.56
      - at most 4 at tt
      - extracted
      - A
    * - Supply current with EN low (uA)
-     - 248
-     - 270
-     - 270
+     - 250
+     - 267
+     - 268
      -
      - extracted
      - A
    * - Gain change at -25 dBm input (dB)
      -
-     - -0.08
+     - -0.11
      -
      - within 1 at tt
      - extracted
      - A
    * - LO at the RF port, differential peak (uV)
-     - 23.7
-     - 25.5
-     - 26.7
+     - 23.0
+     - 25.4
+     - 26.5
      -
      - extracted
      - A
    * - LO power at the RF port into 50 ohm (dBm)
-     - -82.5
+     - -82.8
      - -81.9
      - -81.5
      -
      - extracted
      - A
    * - DC offset at BBP - BBN, without mismatch (mV)
-     - 0.025
-     - 0.04
-     - 0.067
+     - -0.071
+     - -0.041
+     - 0.018
      -
      - extracted
      - A
@@ -238,40 +245,40 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - schematic
      - A
    * - Detection threshold, mean and 3 sigma of 30 mismatch samples (V)
-     - 1.176
-     - 1.210
-     - 1.245
+     - 1.178
+     - 1.213
+     - 1.248
      - 1.133 to 1.267 at tt
      - schematic
      - A
    * - Calibrated swing over 30 mismatch samples at tt, mean as typical (V)
      - 1.162
-     - 1.195
+     - 1.196
      - 1.232
      - 1.056 to 1.344
      - model
-     - C
+     - A
    * - Conversion gain at 10 MHz IF (dB)
      - 21.64
-     - 22.28
+     - 22.18
      - 23.68
      - within 1 dB of the extracted core at tt
      - model
-     - B
+     - A (tt), B
    * - Input third-order intercept (dBm)
      - -6.4
      - -5.8
      - -5.3
      - at least -12 (stretch)
      - model
-     - B
+     - A (tt), B
    * - DSB noise figure at 1 MHz IF (dB)
      - 5.4
-     - 5.9
+     - 6.1
      - 6.8
      - at most 7 (stretch)
      - model
-     - B
+     - A (tt), B
 
 The DC offset is that of the nominal circuit. The bb_amp pair's mismatch was not simulated, so a part's own offset is not known from these runs. The LO at the RF port is a least-squares fit at the measured LO over two IF periods after DONE, with the tone as a second frequency. On the tt run at the 2.40 GHz edge the same fit in the two S11 probe windows gives 23.2 uV against 25.5 uV.
 
@@ -282,22 +289,20 @@ The DC offset is that of the nominal circuit. The bb_amp pair's mismatch was not
    * - Run
      - What was run
    * - A
-     - The whole of `signoff run signoff/flex_tank.toml` in CI on commit ee348a6 (2026-12-20), with the four core cells extracted. The LO at the RF port, the DC offset and the current with EN low were measured from that run's rf waveforms with the rf post script of this revision, which prints them.
+     - The whole of `signoff run signoff/flex_tank.toml` in CI on commit 10bb3b9 (2026-12-21), with the four core cells extracted. The LO at the RF port, the DC offset and the current with EN low are printed by the rf bench of that run. The model rows at tt come from the model bench of the same run.
    * - B
-     - `signoff sim signoff/flex_tank.toml model` at each corner on this revision (2026-12-21), as `make datasheet-curves` runs it.
-   * - C
-     - `signoff sim signoff/flex_tank.toml cal_mc --corner tt --samples 30` on this revision (2026-12-21).
+     - `signoff sim signoff/flex_tank.toml model` at each corner on commit ed51e65 (2026-12-21), as `make datasheet-curves` runs it, before the detector and input match of commit 10bb3b9. Its minimum and maximum over the corners were not rerun on commit 10bb3b9.
 
 The model
 ---------
 
-The real-number model in model/flex_tank_model.sv reads like its equations. The input network is a parallel tank at the mixer input, of centre frequency, quality and gain fitted to an .ac run of input_match with coil_in and the mixer's switches held off, on each trim code. The mixer converts the network's open-circuit voltage with the gain sin(pi D)/(pi D) of a conduction duty D ("Low Energy RF Transceiver Design", equation 4.12), and its output pole is 2D over the source and switch resistance times the IF capacitance (equation 4.13). D follows from the gate's DC level against the switch threshold and the gate swing, which is the coupling ratio times half the LO swing. The amplifier is its gain and pole from the bb bench, an odd polynomial fitted to its large-signal transfer, and its input noise from .noise. The VCO swing law is the current-limited swing (4/pi) I R of the tank, compressed towards a limit that triode operation sets near the rails. The detector and comparator are one threshold, and the comparator fires on the falling clock edge while armed. The calibration runs the real rtl/amp_cal.sv against these models in Icarus.
+The real-number model in model/flex_tank_model.sv reads like its equations. The input network is a parallel tank at the mixer input, of centre frequency, quality and gain fitted to an .ac run of input_match with coil_in and the mixer's switches held off, on each trim code. The mixer converts the network's open-circuit voltage with the gain sin(pi D)/(pi D) of a conduction duty D ("Low Energy RF Transceiver Design", equation 4.12), and its output pole is 2D over the source and switch resistance times the IF capacitance (equation 4.13). D follows from the gate's DC level against the switch threshold and the gate swing, which is the coupling ratio times half the LO swing. The amplifier is its gain and pole from the bb bench, an odd polynomial fitted to its large-signal transfer, and its input noise from .noise. The VCO swing law is the current-limited swing (4/pi) I R of the tank, compressed towards a limit that triode operation sets near the rails. The detector and comparator are two trip points from the threshold bench, one for a swing that rose and one for a swing that fell since the last rising clock edge, and the comparator fires on the falling clock edge while armed. The calibration runs the real rtl/amp_cal.sv against these models in Icarus.
 
-Every parameter comes from a block simulation that the model bench makes at the same corner: the LO on each bank code, the swing and tail current at codes 4 and 12, the threshold bench, the input network, the switch conductance, the gate coupling and the IF capacitance, and the amplifier's gain, pole, noise and transfer. None comes from the whole chain's transistor figures. At tt the model's conversion gain is 22.28 dB at the 2.40 GHz edge and 22.29 dB at the 2.48 GHz edge, against 22.46 and 22.40 dB from the extracted core, so it agrees within 0.18 dB (run B against run A). At the other corners it agrees within 0.32 dB.
+Every parameter comes from a block simulation that the model bench makes at the same corner: the LO on each bank code, the swing and tail current at codes 4 and 12, the threshold bench, the input network, the switch conductance, the gate coupling and the IF capacitance, and the amplifier's gain, pole, noise and transfer. None comes from the whole chain's transistor figures. At tt the model's conversion gain is 22.18 dB at the 2.40 GHz edge and 22.32 dB at the 2.48 GHz edge, against 22.93 dB at both edges from the extracted core, so it agrees within 0.75 dB (run A). The recentred input match of commit 10bb3b9 raised the transistors' gain by 0.5 dB and the model's network gain by less, so the agreement is looser than the 0.18 dB of the match before it. The other corners were compared on commit ed51e65 only, within 0.32 dB.
 
-The model's noise figure is 2.8 dB lower than the schematic estimate at tt. The schematic estimate refers the signal to the tank voltage at the RF frequency with the mixer as a resistive load, while the model refers it to the network's open-circuit voltage, which is what the measured conversion gain follows. The specification's row is held by the schematic estimate, which is the larger of the two.
+The model's noise figure is 2.4 dB lower than the schematic estimate at tt (6.1 against 8.5 dB, run A). The schematic estimate refers the signal to the tank voltage at the RF frequency with the mixer as a resistive load, while the model refers it to the network's open-circuit voltage, which is what the measured conversion gain follows. The specification's row is held by the schematic estimate, which is the larger of the two.
 
-The model calibrates to tail code 4 at tt (1.197 V), one code above the transistor loop (1.161 V on code 3). Over the 30 mismatch samples of run C the threshold spreads with a sigma of 11.5 mV of swing, the model lands on code 3 in 3 samples, code 4 in 26 and code 5 in one, and the calibrated swing stays between 1.162 and 1.232 V (mean 1.195 V). Before calibration the swing at mid code is 10.5% above 1.2 V in the model.
+The model calibrates to tail code 4 at tt (1.198 V), as the transistor loop does (1.197 V on code 4). Over the 30 mismatch samples of run A the trip point spreads with a sigma of 11.5 mV of swing about 1.213 V, the model lands on code 3 in 2 samples, code 4 in 27 and code 5 in one, and the calibrated swing stays between 1.162 and 1.232 V (mean 1.196 V). Before calibration the swing at mid code is 10.5% above 1.2 V in the model.
 
 Curves
 ------
@@ -344,4 +349,4 @@ Each cell is clean in the kit's KLayout DRC and in Magic's full rules, matches i
 Logic
 -----
 
-amp_cal (rtl/amp_cal.sv) is checked by a self-checking testbench around the model (rtl/amp_cal_tb.sv) that reports no errors and no unknown outputs after reset, and it goes through the PDK's stock OpenROAD flow on sky130hd (flow/run.py) with 9.38 ns of setup slack, 0.156 ns of hold slack and no routing violations at the slow and fast corners with a 5% derate (signoff sim of the logic and flow benches on this revision, 2026-12-21).
+amp_cal (rtl/amp_cal.sv) is checked by a self-checking testbench around the model (rtl/amp_cal_tb.sv) that reports no errors and no unknown outputs after reset in 1,999 checks. Among them, DONE must rise on exactly the seventh rising CLK edge with EN high, so a synchroniser of one flop or of three fails. amp_cal goes through the PDK's stock OpenROAD flow on sky130hd (flow/run.py) with 9.38 ns of setup slack, 0.156 ns of hold slack and no routing violations at the slow and fast corners with a 5% derate (run A).

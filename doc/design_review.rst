@@ -232,3 +232,130 @@ The calibrated swing lies up to one tail step below the detection threshold, and
      - threshold bench and threshold_3sigma row
 
 The low side reaches 11.2% of the 12% at the slowest corner with a 3-sigma part, so it holds with 0.8% to spare. The planned budget gave the detector's temperature residue 1.2% and mismatch 2%, but the corner spread of the threshold (1.174 to 1.234 V) comes mostly from the MIM corner acting on the 50 fF gate coupling of the followers, and the quantisation at ss_cold is larger than planned (6.2% against 3.9%). Through the model, the calibrated swing of the 30 mismatch samples lies between 1.162 and 1.232 V at tt (amp_mc row, cal_mc bench, signoff sim on 2026-12-21).
+
+Review of the drawn core
+------------------------
+
+Three reviewers read the circuits, the waveforms, the drawn core, the noise estimate and the model of a fresh-clone run of commit ed51e65, in which every configuration ended in SIGNOFF PASS, and ran their own decks at corners that CI does not run. Their sixteen findings and the five of the review of revision 3 of the plan are kept here with the run that covers each. Findings that belong to later work say so and have no result yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R4.1
+     - At ss_cold, 2.48 GHz, the comparator fired 25 ns after code 2 went on, with DET - REF at +0.43 mV and still falling towards -6 mV, so the part held code 1 (1.100 V) instead of code 2. At tt the loop held code 3 where its settled threshold gave code 4. The threshold bench approached from below only.
+     - serious
+     - The detector now settles in a few nanoseconds in either direction. The hold capacitors are 0.1 pF (were 0.6 pF) and the VB divider is 40 kohm in all (was 200 kohm), so the tank's common-mode step at each code change leaves the follower gates within about 3 ns. The bleed and the decision instant are unchanged. The threshold bench steps the swing and the tank's common mode on a rising clock edge and decides 25 ns later, from above and from below, and cal_mc and the model take those two trip points.
+     - det_settle row (at most 1 mV) at every corner and edge: 0.05 to 0.25 mV. The loop holds code 4 (1.197 V) at tt and code 2 (1.139 V) at ss_cold, where the settled threshold puts them (CI run of commit 10bb3b9, 2026-12-21). Trip points with the loop's timing, from above and from below: 1.2136 and 1.2142 V at tt, 1.2067 and 1.2086 V at ss_hot, 1.1707 and 1.1720 V at ss_cold, 1.2260 and 1.2262 V at ff_cold (threshold bench at each corner, 2026-12-21). threshold_direction row over 30 samples at tt: 0.41 to 1.06 mV (limit 5 mV), and amp_mc 1.162 to 1.232 V (same CI run). With VREF 1% low and 1% high at ss_cold the trip point moves to 1.162 and 1.180 V and the part holds code 2 at 1.139 V at both edges (doc/crossings.rst).
+   * - R4.2
+     - fs, 1.62 V, -20 C, res and cap high, 2.48 GHz edge: bank 2, LO 2.4107 GHz, S11 -7.50 dB while every other row passes. CI's slow corners kept only 0.15 and 0.24 dB of margin on -8 dB.
+     - serious
+     - C1, C2 and the trim capacitors were scaled together to 87%, so that the best match at tt falls on the band centre instead of below it, and the trim's pull-down switches are at minimum width, which cuts their junction capacitance on the off plates. The off plates stay biased at VDD. The project row s11_margin holds S11 at most -9 dB at both edges at every CI corner.
+     - S11 at the CI corners, worse edge: -14.41 dB at tt, -12.56 at ss_hot, -11.87 at ss_cold and -11.70 at ff_cold, with gain 22.34 to 24.26 dB and the noise estimate 7.77 to 9.37 dB, 0.2 to 0.3 dB better than before (CI run of commit 10bb3b9). At the eight crossings, sf and fs at 1.62 V with res and cap high at -20 and 85 C among them, S11 is -10.02 dB or better at both edges, where the same bench on commit ed51e65 read -6.89 dB at sf_cold_low and -7.50 dB at fs_cold_low (doc/crossings.rst). The coil_in and pad tolerance is in the datasheet.
+   * - R4.3
+     - With every bank bit off at ff_cold the bank's off plates peak at 2.60 to 2.79 V with their gates at 0 V, above the 1.95 V of nfet_01v8.
+     - serious
+     - Not done yet: the next work item adds a row of the largest terminal voltage of every device on the tank and RF nets.
+     - none yet
+   * - R4.4
+     - The tail DAC's 1.4 mA base path runs through single via2 cuts and its base switch through single via1 cuts, above the kit's current per cut at 90 C. The tank current was not budgeted.
+     - serious
+     - Not done yet: the next work item sizes every DC and tank path to the kit's figures.
+     - none yet
+   * - R4.5
+     - A resistance-and-capacitance extraction moves the DAC LSB by -17% and the worst switch on-resistance from 67 to 84 ohm.
+     - serious
+     - Not done yet: the next work item, with a resistance comparison outside CI.
+     - none yet
+   * - R4.6
+     - With EN low the part draws 248 to 270 uA.
+     - serious
+     - Not done yet: the next work item adds a PD pin.
+     - none yet
+   * - R4.7
+     - The noise bench converts the loaded tank to IF at -3.92 dB where the transistors convert at -0.42 dB, so it reads 8.70 dB at tt where a periodic analysis gives 6.25 dB.
+     - serious
+     - Not done yet: the work item after next takes the estimate's signal from its own IF tone.
+     - none yet
+   * - R4.8
+     - The estimate counts only the direct switch noise 4kT R/(2D), not the noise pumped into the tank at odd LO harmonics (1.55 times the direct term at tt) nor the overlap of the four switches.
+     - serious
+     - Not done yet: the work item after next.
+     - none yet
+   * - R4.9
+     - The model's switch resistance (77 ohm at tt) is half the value of one device (137 to 145 ohm).
+     - minor
+     - Not done yet: the work item after next.
+     - none yet
+   * - R4.10
+     - The model's gain agrees with the transistors only because the mixer's loading and its near-peak conversion cancel.
+     - minor
+     - Not done yet: the work item after next.
+     - none yet
+   * - R4.11
+     - The model's threshold came from a static bench approached from below, so it kept code 4 at tt where the transistor loop held code 3.
+     - minor
+     - The model's detector takes the trip point approached from below after a rising swing and the one from above after a falling swing, both from the threshold bench with the loop's timing.
+     - det_settle row (at most 1 mV) at every corner and edge: 0.05 to 0.25 mV. The loop holds code 4 (1.197 V) at tt and code 2 (1.139 V) at ss_cold, where the settled threshold puts them (CI run of commit 10bb3b9, 2026-12-21). Trip points with the loop's timing, from above and from below: 1.2136 and 1.2142 V at tt, 1.2067 and 1.2086 V at ss_hot, 1.1707 and 1.1720 V at ss_cold, 1.2260 and 1.2262 V at ff_cold (threshold bench at each corner, 2026-12-21). threshold_direction row over 30 samples at tt: 0.41 to 1.06 mV (limit 5 mV), and amp_mc 1.162 to 1.232 V (same CI run). With VREF 1% low and 1% high at ss_cold the trip point moves to 1.162 and 1.180 V and the part holds code 2 at 1.139 V at both edges (doc/crossings.rst).1
+   * - R4.12
+     - The IIP3 stretch row reads the model's amplifier polynomial only.
+     - minor
+     - Not done yet: the work item after next adds a two-tone run on transistors outside CI.
+     - none yet
+   * - R4.13
+     - The mixer's coupling capacitors put their bottom plates on the gates.
+     - minor
+     - Not done yet: the next work item.
+     - none yet
+   * - R4.14
+     - No deep n-well or double guard ring round the mixer and VCO, and the wiring between cells is not extracted.
+     - minor
+     - Not done yet: the top-level layout after revision 3.
+     - none yet
+   * - R4.15
+     - amp_cal is reset only by EN low, and the datasheet does not say so.
+     - minor
+     - Not done yet: the next work item resets amp_cal from PD. The datasheet states that EN low clears the code and DONE.
+     - none yet
+   * - R4.16
+     - The logic bench had no lower bound on the DONE time, nf_stretch's miss was not in signoff/pending, and the datasheet omits the bb_amp output common mode.
+     - minor
+     - The logic bench checks that DONE rises on exactly the seventh rising CLK edge with EN high, and the planted fault amp_cal_one_flop_sync makes the synchroniser one flop. nf_stretch stands in signoff/pending with its best figure. The output common mode is left to the next work item.
+     - det_settle row (at most 1 mV) at every corner and edge: 0.05 to 0.25 mV. The loop holds code 4 (1.197 V) at tt and code 2 (1.139 V) at ss_cold, where the settled threshold puts them (CI run of commit 10bb3b9, 2026-12-21). Trip points with the loop's timing, from above and from below: 1.2136 and 1.2142 V at tt, 1.2067 and 1.2086 V at ss_hot, 1.1707 and 1.1720 V at ss_cold, 1.2260 and 1.2262 V at ff_cold (threshold bench at each corner, 2026-12-21). threshold_direction row over 30 samples at tt: 0.41 to 1.06 mV (limit 5 mV), and amp_mc 1.162 to 1.232 V (same CI run). With VREF 1% low and 1% high at ss_cold the trip point moves to 1.162 and 1.180 V and the part holds code 2 at 1.139 V at both edges (doc/crossings.rst).6
+   * - P6
+     - Four times the bleed would move the trip point by about 80 mV differential, differently at each corner, and draw 60 uA more after DONE.
+     - serious
+     - The bleed is unchanged. The detector is made faster by its capacitance and its gate bias instead.
+     - No bleed current was added. The detector still draws 10 uA a side after DONE.
+   * - P7
+     - A later decision collides with the code change on the next rising edge, and a delay element spreads over the corners.
+     - serious
+     - The decision stays on the falling edge, 25 ns after the code change. The rf bench prints the time from each decision to the regenerated comparator output, and the project row cmp_margin holds at least 10 ns from it to the sampling edge.
+     - cmp_margin row at every corner and edge: 23.5 ns at ss_cold to 24.2 ns, and the comparator regenerates within 1.5 ns of the falling edge (CI run of commit 10bb3b9).
+   * - P8
+     - PD released with EN high would calibrate inside the wake-up.
+     - serious
+     - Not done yet: the next work item.
+     - none yet
+   * - P9
+     - Sleep paths that PD would not cut (armed comparator, VREF divider, amp_cal's clock).
+     - serious
+     - Not done yet: the next work item.
+     - none yet
+   * - P10
+     - Recentring the trim trades fs at 2.48 GHz against sf at 2.40 GHz, a finer trim keeps the error, and a lower port Q costs noise.
+     - serious
+     - The input match was recentred, which the review expected to trade fs at 2.48 GHz against sf at 2.40 GHz. It was far enough below the band before that both skew cases gain: the trim's off plates stay at VDD, its pull-down switches are at minimum width, and C1, C2 and the trim were scaled together until the best match at tt fell on the band centre. The port Q is unchanged, so no noise is traded.
+     - fs_cold_low at 2.48 GHz: -10.95 dB (was -7.50), sf_cold_low at 2.40 GHz: -14.85 dB and at 2.48 GHz -10.02 dB (was -6.89), with gain 23.9 dB and the noise estimate 7.85 dB at both (crossing runs on commit 10bb3b9, doc/crossings.rst).
+
+CI time
+~~~~~~~
+
+The review measured 348 CPU minutes for a fresh clone of commit ed51e65 on its machine, 2.2 times the figure of the same commit on another machine, and asked for half of it. On this machine, with other simulations running beside both, the fresh-clone CI of commit ed51e65 took 163 CPU minutes and that of commit 10bb3b9 took 98 CPU minutes, 0.60 of it (.ci/run's own count of user and system time). CI_FINAL
+
+The RF testbenches now run the first calibration, which only sets the tail code for the bank search, on a 40 MHz clock, search the bank in four 20 ns segments and reuse the codes that the binary search has measured, and take S11 and the gain at the band edge from the same two probe windows. The threshold testbench steps at 20 ps, which moves its trip point by 0.5 mV at most. An rf run is 1030 ns where it was 1540 ns. Three further attempts did not pay (doc/failures.rst): a first calibration at 80 MHz moved the search, coarser time steps saved no CPU time and moved the LO, and the default transient tolerance moved S11 by 0.34 dB.

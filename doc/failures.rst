@@ -122,3 +122,11 @@ At ss_cold, 2.48 GHz, the loop set code 2 at 800.5 ns and the comparator fired a
 Hold capacitors alone left 2 mV at tt
 -------------------------------------
 The first fix cut the hold capacitors to 0.25 pF, and a threshold testbench with a pure amplitude step read DET within 0.2 mV at the decision at tt and ss_cold. In the whole circuit at tt DET still moved by 2.0 mV after the decision that followed the MSB step. The difference was the tank's common-mode step, which the testbench did not have. The threshold testbench now moves the common mode against the swing as the tank does, and the divider resistance was cut to 40 kohm, which brought the residue to 0.24 mV.
+
+First calibration at 80 MHz moved the bank search
+-------------------------------------------------
+To save CI time, the first calibration of each RF testbench, which only sets the tail code for the bank search, was run on an 80 MHz clock. At ss_cold it ended two to three codes below the code that a 20 or 40 MHz clock gives, because the decision came 6 ns after each code change, before the tank and the detector had settled. The search then read bank 2 at 2.474 GHz instead of 2.460 GHz, predicted it out of band, and the 2.48 GHz run picked bank 3 at 2.406 GHz, where S11 at 2.48 GHz read -6.4 dB. The first calibration runs at 40 MHz, which gives the same search readings as 20 MHz within 1 MHz.
+
+Coarser time steps to save CI time
+----------------------------------
+A maximum time step of 20 ps instead of 10 ps in the RF testbenches moved the LO by -2.8 MHz and S11 by 0.2 dB at tt, and steps of 12.5 and 15 ps moved the LO by -1.3 to -2.3 MHz and S11 by 0.1 to 0.3 dB at tt and ss_hot while the CPU time stayed within 5% of the 10 ps runs, because each step then needs more Newton iterations. Restoring the transient tolerance that ngspice lowers for XSPICE devices (set xtrtol=7) saved about 11% but moved S11 at ss_hot by 0.34 dB. Neither was kept. The KLU solver gave the same figures to four digits and about 8% less time, and is kept in the RF testbenches.

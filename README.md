@@ -21,39 +21,42 @@ The VCO core, tail DAC, frequency bank and mixer quad are drawn in Magic (layout
 
 ## Results
 
-The figures come from `signoff run signoff/flex_tank.toml` on commit 74770ee (2026-12-20), with vco_core, tail_dac, freq_bank and mixer_quad simulated from their capacitance-only extraction and the other blocks from their schematics. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges, and each RF bench finds its own in-band bank code and calibrates before it measures. The noise figure is an estimate from .noise with the switches at their on-resistance, folded over the LO harmonics, and is taken with the core extracted although the specification asks for it on the schematic.
+The figures come from CI's `signoff run signoff/flex_tank.toml` on commit 10bb3b9 (2026-12-21), with vco_core, tail_dac, freq_bank and mixer_quad simulated from their capacitance-only extraction and the other blocks from their schematics. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges, and each RF bench finds its own in-band bank code and calibrates before it measures. The noise figure is an estimate from .noise with the switches at their on-resistance, folded over the LO harmonics, and is taken with the core extracted although the specification asks for it on the schematic.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 10 MHz IF (dB) | at least 18 | 22.40 | 22.29 | 23.49 | 21.94 | extracted core | met |
-| S11 at 2.40 and 2.48 GHz (dB) | at most -8 | -9.97 | -8.24 | -8.15 | -9.43 | extracted core | met |
-| LO after calibration (GHz) | 2.40 to 2.48 | 2.465 | 2.419 | 2.473 | 2.452 | extracted core | met |
-| DSB noise figure at 1 MHz IF, estimate (dB) | at most 10 | 8.70 | 9.65 | 8.17 | 7.91 | extracted core | met |
-| Calibrated swing (V differential peak) | 1.056 to 1.344 | 1.161 | 1.182 | 1.100 | 1.169 | extracted core | met |
+| Conversion gain at 10 MHz IF (dB) | at least 18 | 22.93 | 22.85 | 24.25 | 22.34 | extracted core | met |
+| S11 at 2.40 and 2.48 GHz (dB) | at most -8, project row -9 | -14.41 | -12.56 | -11.87 | -11.70 | extracted core | met |
+| LO after calibration (GHz) | 2.40 to 2.48 | 2.459 | 2.419 | 2.467 | 2.452 | extracted core | met |
+| DSB noise figure at 1 MHz IF, estimate (dB) | at most 10 | 8.46 | 9.37 | 7.77 | 7.77 | extracted core | met |
+| Calibrated swing (V differential peak) | 1.056 to 1.344 | 1.197 | 1.182 | 1.139 | 1.170 | extracted core | met |
 | Swing error at mid code before calibration (%) | reported | 10.4 | 6.1 | 10.8 | 10.9 | extracted core | stretch, no limit |
 | Enable to DONE (ns) | at most 400 | 349.2 | 349.2 | 349.2 | 349.2 | extracted core | met |
-| Supply current after calibration (mA) | at most 4, tt | 3.47 | | | | extracted core | met |
+| Supply current after calibration (mA) | at most 4, tt | 3.56 | | | | extracted core | met |
+| DET - REF change between a decision and the end of its period (mV) | at most 1 | 0.24 | 0.09 | 0.05 | 0.25 | extracted core | met |
+| Comparator output to sampling edge, worst decision (ns) | at least 10 | 23.9 | 23.7 | 23.5 | 24.2 | extracted core | met |
 | Start-up to 90% swing on the base current, worse of in-band code and bank 7 (ns) | at most 100 | 5.2 | 7.9 | 6.8 | 3.7 | extracted core | met |
 | Baseband bandwidth (MHz) | at least 20 | 405 | 345 | 368 | 485 | schematic | met |
-| Gain change at -25 dBm (dB) | within 1, tt | -0.08 | | | | extracted core | met |
-| Swing calibrated from rest, EN 1 ns before CLK (V) | 1.056 to 1.344 | 1.161 | 1.182 | 1.100 | 1.169 | extracted core | met |
+| Gain change at -25 dBm (dB) | within 1, tt | -0.11 | | | | extracted core | met |
+| Swing calibrated from rest, EN 1 ns before CLK (V) | 1.056 to 1.344 | 1.197 | 1.182 | 1.139 | 1.169 | extracted core | met |
 | Enable to DONE from rest (ns) | at most 400 | 301.2 | 301.2 | 301.2 | 301.2 | extracted core | met |
-| Detection threshold, mean and 3 sigma of 30 mismatch samples (V) | 1.133 to 1.267, tt | 1.176 to 1.245 | | | | schematic | met |
+| Detection threshold, mean and 3 sigma of 30 mismatch samples (V) | 1.133 to 1.267, tt | 1.178 to 1.248 | | | | schematic | met |
+| Trip points from above and below, largest difference over 30 samples (mV of swing) | at most 5, tt | 1.06 | | | | schematic | met |
 | bb_amp cascode and pair margin over Vdsat (V) | at least 0.05 | 0.19, 0.25 | 0.18, 0.14 | 0.30, 0.32 | 0.19, 0.33 | schematic | met |
 
-The rows of the model, the logic and its flow come from `signoff sim` of their benches on this revision (2026-12-21), the model at tt and, for the other corners, through `make datasheet-curves`:
+The rows of the model, the logic and its flow come from the same CI run:
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Model conversion gain at 10 MHz IF, 2.40 and 2.48 GHz edges, tt (dB) | within 1 dB of the extracted core | 22.28 and 22.29, against 22.46 and 22.40 | model |
+| Model conversion gain at 10 MHz IF, 2.40 and 2.48 GHz edges, tt (dB) | within 1 dB of the extracted core | 22.18 and 22.32, against 22.93 and 22.93 | model |
 | Model IIP3, tt (dBm) | at least -12 (stretch) | -5.8 | model |
-| Calibrated swing through the model, 30 mismatch samples at tt (V) | 1.056 to 1.344 | 1.162 to 1.232, mean 1.195 | model, threshold from schematic |
+| Calibrated swing through the model, 30 mismatch samples at tt (V) | 1.056 to 1.344 | 1.162 to 1.232, mean 1.196 | model, trip points from schematic |
 | Logic testbench errors, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | amp_cal through OpenROAD on sky130hd, 20 MHz, slow and fast corners, 5% derate | slack at least 0, no violations | setup 9.38 ns, hold 0.156 ns, 0 violations | routed |
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the calibration and BANK procedures, and the model's curves. The list of open items, signoff/pending, is printed by CI.
 
-The corner crossings outside CI (ff at 1.62 V and at 1.98 V and 85 C, ss at -20 C with res and cap low, ff at -20 C with res and cap high) are recorded in doc/crossings.rst, the design review in doc/design_review.rst and the design failures in doc/failures.rst.
+The corner crossings outside CI (ff at 1.62 V and at 1.98 V and 85 C, ss at -20 C with res and cap low, ff at -20 C with res and cap high, sf and fs at 1.62 V with res and cap high at -20 C and 85 C, and VREF 1% low and high at ss_cold) are recorded in doc/crossings.rst, the design review in doc/design_review.rst and the design failures in doc/failures.rst.
 
 ## Drawn core
 
@@ -76,6 +79,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | bb_bias_resistor_width (flex_tank.toml) | the bb_amp replica resistor drawn at the load resistors' width | bb_cascode_margin |
 | bb_tail_width (flex_tank.toml) | the bb_amp tail device entered at a tenth of its width, which moves the model's gain | bb_gain, the amplifier's gain floor on the bb bench that the model also reads |
 | amp_cal_keeps_bit (flex_tank.toml) | amp_cal keeps the bit under test when CMP is high | logic_bench |
+| amp_cal_one_flop_sync (flex_tank.toml) | amp_cal's EN synchroniser is one flop, so DONE rises one clock period early | logic_bench, which checks that DONE rises on the seventh rising CLK edge with EN high |
 
 ## Pins
 
@@ -85,7 +89,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | RFP, RFN | RF in | differential, 50 ohm source, DC-isolated by C1 and C2 |
 | BBP, BBN | analog out | baseband, 0.5 pF per side next stage |
 | IBIAS | bias in | 10 uA into a diode NMOS |
-| VREF | bias in | 1.2 V reference, behind 1 kohm |
+| VREF | bias in | 1.2 V reference within 3%, behind 1 kohm, which the detector divider loads with 30 uA |
 | CLK | digital in | 20 MHz clock |
 | EN | digital in | starts the VCO, detector, amplifier and calibration |
 | BANK[2:0] | digital in | frequency bank and input trim code, code 0 is the highest frequency |
@@ -98,7 +102,7 @@ DONE is valid only for the BANK code present during calibration. After any chang
 
 ## Operation
 
-The bias mirrors run from IBIAS whenever VDD is up. EN switches on the VCO tail units, the detector bleed and the amplifier. amp_cal synchronises EN in two flops, applies tail code 1000 and waits one clock period. The comparator is armed while EN is high and DONE is low. Its continuous preamplifier keeps the clock edges off the detector's hold capacitors, and while it is disarmed its core is held in reset. In each of the next four periods the comparator fires on the falling clock edge and the logic keeps or clears the bit under test on the following rising edge: CMP high means the swing is above the threshold, so the bit is cleared. DONE rises 350 ns after an EN edge that comes just after a clock edge. EN low clears the code and DONE at once.
+The bias mirrors run from IBIAS whenever VDD is up. EN switches on the VCO tail units, the detector bleed and the amplifier. amp_cal synchronises EN in two flops, applies tail code 1000 and waits one clock period. The comparator is armed while EN is high and DONE is low. Its continuous preamplifier keeps the clock edges off the detector's hold capacitors, and while it is disarmed its core is held in reset. In each of the next four periods the comparator fires on the falling clock edge and the logic keeps or clears the bit under test on the following rising edge: CMP high means the swing is above the threshold, so the bit is cleared. Each decision comes 25 ns after the code change, and the detector settles within 0.3 mV of its final reading by then whichever way the swing moved, so the trip point does not depend on the direction of the last step. DONE rises 350 ns after an EN edge that comes just after a clock edge. EN low clears the code and DONE at once.
 
 ## Use
 
@@ -116,7 +120,7 @@ Run the tests and the whole sign-off of every configuration in signoff/ over eve
 
     make check
 
-`make crossings` runs each block's shortest bench at the four corner crossings outside CI and leaves its logs in build/crossings/. `make layout-png` redraws the pictures of the drawn cells in doc/.
+`make crossings` runs each block's shortest bench, and the rf bench, at the eight process crossings outside CI, and the threshold and rf benches at VREF 1% low and high at ss_cold. It leaves its logs in build/crossings/ and takes a few CPU hours. `make layout-png` redraws the pictures of the drawn cells in doc/.
 
 `make datasheet-curves` runs the model bench at the four corners after `make signoff` and writes the datasheet's curves and plots in doc/. It needs matplotlib.
 
