@@ -130,3 +130,7 @@ To save CI time, the first calibration of each RF testbench, which only sets the
 Coarser time steps to save CI time
 ----------------------------------
 A maximum time step of 20 ps instead of 10 ps in the RF testbenches moved the LO by -2.8 MHz and S11 by 0.2 dB at tt, and steps of 12.5 and 15 ps moved the LO by -1.3 to -2.3 MHz and S11 by 0.1 to 0.3 dB at tt and ss_hot while the CPU time stayed within 5% of the 10 ps runs, because each step then needs more Newton iterations. Restoring the transient tolerance that ngspice lowers for XSPICE devices (set xtrtol=7) saved about 11% but moved S11 at ss_hot by 0.34 dB. Neither was kept. The KLU solver gave the same figures to four digits and about 8% less time, and is kept in the RF testbenches.
+
+Input match below the band at the skew crossings
+------------------------------------------------
+The rf testbench at fs, 1.62 V, -20 C with res and cap high read S11 of -7.50 dB at 2.48 GHz, and the same testbench at sf read -6.89 dB, at ss with res and cap low -7.70 dB and at ff with res and cap high -8.03 dB, while the CI corners kept 0.15 to 0.25 dB of margin on -8 dB. The trim follows the bank code, not the LO, so a VCO that runs one bank step fast or slow against the input network moves the network about one trim step (2%) from the LO, and the mixer adds 75 to 90 fF across XP and XN that no code tracks. The network's best match sat below the band centre at tt, so the high edge had the least room at every corner. C1, C2 and the trim were scaled together to 87% until the best match at tt fell on the band centre, and the trim's pull-down switches went to minimum width, which cuts the junction capacitance on the off plates. S11 is now -10.0 dB or better at every crossing and -11.7 dB or better at the CI corners, and the gain rose by about 0.5 dB.
