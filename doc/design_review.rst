@@ -356,6 +356,6 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
 CI time
 ~~~~~~~
 
-The review measured 348 CPU minutes for a fresh clone of commit ed51e65 on its machine, 2.2 times the figure of the same commit on another machine, and asked for half of it. On this machine, with other simulations running beside both, the fresh-clone CI of commit ed51e65 took 163 CPU minutes and that of commit 10bb3b9 took 98 CPU minutes, 0.60 of it (.ci/run's own count of user and system time). CI_FINAL
+The review measured 348 CPU minutes for a fresh clone of commit ed51e65 on its machine, 2.2 times the figure of the same commit on another machine, and asked for half of it. On this machine, with other simulations running beside both, the fresh-clone CI of commit ed51e65 took 163 CPU minutes and that of commit 10bb3b9 took 98 CPU minutes, 0.60 of it (.ci/run's own count of user and system time). That misses the half that was asked for, and stands in signoff/pending.
 
 The RF testbenches now run the first calibration, which only sets the tail code for the bank search, on a 40 MHz clock, search the bank in four 20 ns segments and reuse the codes that the binary search has measured, and take S11 and the gain at the band edge from the same two probe windows. The threshold testbench steps at 20 ps, which moves its trip point by 0.5 mV at most. An rf run is 1030 ns where it was 1540 ns. Three further attempts did not pay (doc/failures.rst): a first calibration at 80 MHz moved the search, coarser time steps saved no CPU time and moved the LO, and the default transient tolerance moved S11 by 0.34 dB.
