@@ -2,13 +2,12 @@
 
 .subckt input_match RFP RFN XP XN K0 K1 K2 VDD VSS
 * Tap capacitors: with the pads, C2 over C1 lifts 50 ohm to the 500 ohm RF tank
-* The trim follows the bank code, not the LO. At sf the VCO runs about one bank step fast, so it
-* takes one code more for the same LO and the network sits one trim step (about 2%) lower. At fs
-* the VCO runs slow and the network sits higher. The mixer adds 75 to 90 fF across XP and XN
-* that no code tracks. C1, C2 and the trim were scaled together until the best match at tt fell
-* on the band centre, which leaves the widest S11 window either side for the codes that the
-* corners pick.
-xc1p RFP XP sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32 m=1 $ C1 0.76 pF a side, best match at 2.44 GHz on the tt code
+* The trim follows the bank code, not the LO. At sf the VCO runs about one bank step faster than
+* at fs, so it takes one code more for the same LO and the network sits one trim step (about 2%)
+* lower. The mixer adds 75 to 90 fF across XP and XN that no code tracks. C1, C2 and the trim
+* were scaled together until the best match at tt fell on the band centre, which leaves the
+* widest S11 window either side for the codes that the corners pick.
+xc1p RFP XP sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32 m=1 $ C1 0.76 pF a side, best match near 2.45 GHz on the tt code
 xc1n RFN XN sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32 m=1
 xc2 RFP RFN sky130_fd_pr__cap_mim_m3_1 w=14.56 l=14.56 m=1 $ C2 0.43 pF across the port, same ratio to C1 as before
 
