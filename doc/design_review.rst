@@ -255,7 +255,7 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
    * - R4.2
      - fs, 1.62 V, -20 C, res and cap high, 2.48 GHz edge: bank 2, LO 2.4107 GHz, S11 -7.50 dB while every other row passes. CI's slow corners kept only 0.15 and 0.24 dB of margin on -8 dB.
      - serious
-     - C1, C2 and the trim capacitors were scaled together to 87%, so that the best match at tt falls on the band centre instead of below it, and the trim's pull-down switches are at minimum width, which cuts their junction capacitance on the off plates. The off plates stay biased at VDD. The project row s11_margin holds S11 at most -9 dB at both edges at every CI corner.
+     - C1, C2 and the trim capacitors were scaled together to 87%, so that the best match at tt falls near 2.45 GHz instead of about 2.32 GHz. The junction share was not the lever: the trim's drain junctions, reverse-biased at VDD and in series with its MIM, hold about 1% of the capacitance across XP and XN and differ by 1.8 fF between fs and sf, so removing them all would gain 0.1 to 0.2 dB. The trim's pull-down switches are at minimum width all the same (about 0.03 dB), and the off plates stay biased at VDD. The project row s11_margin holds S11 at most -9 dB at both edges at every CI corner.
      - S11 at the CI corners, worse edge: -14.41 dB at tt, -12.56 at ss_hot, -11.87 at ss_cold and -11.70 at ff_cold, with gain 22.34 to 24.26 dB and the noise estimate 7.77 to 9.37 dB, 0.2 to 0.3 dB better than before (CI run of commit 10bb3b9). At the eight crossings, sf and fs at 1.62 V with res and cap high at -20 and 85 C among them, S11 is -10.02 dB or better at both edges, where the same bench on commit ed51e65 read -6.89 dB at sf_cold_low and -7.50 dB at fs_cold_low (doc/crossings.rst). The coil_in and pad tolerance is in the datasheet.
    * - R4.3
      - With every bank bit off at ff_cold the bank's off plates peak at 2.60 to 2.79 V with their gates at 0 V, above the 1.95 V of nfet_01v8.
@@ -350,7 +350,7 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
    * - P10
      - Recentring the trim trades fs at 2.48 GHz against sf at 2.40 GHz, a finer trim keeps the error, and a lower port Q costs noise.
      - serious
-     - The input match was recentred, which the review expected to trade fs at 2.48 GHz against sf at 2.40 GHz. It was far enough below the band before that both skew cases gain: the trim's off plates stay at VDD, its pull-down switches are at minimum width, and C1, C2 and the trim were scaled together until the best match at tt fell on the band centre. The port Q is unchanged, so no noise is traded.
+     - In this core the VCO's capacitance is mostly NMOS, so fs runs slow and sf runs fast: on bank 2 at -20 C the LO is 2.411 GHz at fs and 2.467 GHz at sf. sf therefore takes one code more for the same LO and its network sits one trim step lower, and sf at 2.48 GHz (-6.89 dB) was the worst case, not the mirror of fs. The best match sat 4 to 9% below the LO at every corner while the 2.40 GHz side had 3 to 6 dB to spare, so recentring upwards gains at both skews. The port Q is unchanged, so no noise is traded.
      - fs_cold_low at 2.48 GHz: -10.95 dB (was -7.50), sf_cold_low at 2.40 GHz: -14.85 dB and at 2.48 GHz -10.02 dB (was -6.89), with gain 23.9 dB and the noise estimate 7.85 dB at both (crossing runs on commit 10bb3b9, doc/crossings.rst).
 
 CI time

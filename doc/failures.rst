@@ -133,4 +133,4 @@ A maximum time step of 20 ps instead of 10 ps in the RF testbenches moved the LO
 
 Input match below the band at the skew crossings
 ------------------------------------------------
-The rf testbench at fs, 1.62 V, -20 C with res and cap high read S11 of -7.50 dB at 2.48 GHz, and the same testbench at sf read -6.89 dB, at ss with res and cap low -7.70 dB and at ff with res and cap high -8.03 dB, while the CI corners kept 0.15 to 0.25 dB of margin on -8 dB. The trim follows the bank code, not the LO, so a VCO that runs one bank step fast or slow against the input network moves the network about one trim step (2%) from the LO, and the mixer adds 75 to 90 fF across XP and XN that no code tracks. The network's best match sat below the band centre at tt, so the high edge had the least room at every corner. C1, C2 and the trim were scaled together to 87% until the best match at tt fell on the band centre, and the trim's pull-down switches went to minimum width, which cuts the junction capacitance on the off plates. S11 is now -10.0 dB or better at every crossing and -11.7 dB or better at the CI corners, and the gain rose by about 0.5 dB.
+The rf testbench at fs, 1.62 V, -20 C with res and cap high read S11 of -7.50 dB at 2.48 GHz, and the same testbench at sf read -6.89 dB, at ss with res and cap low -7.70 dB and at ff with res and cap high -8.03 dB, while the CI corners kept 0.15 to 0.25 dB of margin on -8 dB. The trim follows the bank code, not the LO. The VCO's capacitance is mostly NMOS, so sf runs one bank step faster than fs, takes one code more for the same LO and puts the network one trim step (2%) lower, and the mixer adds 75 to 90 fF across XP and XN that no code tracks. The network's best match sat 4 to 9% below the LO at every corner, so the high edge had the least room. Cutting the trim's junction capacitance was tried first: it holds about 1% of the capacitance across XP and XN, and removing it all gained only 0.1 to 0.2 dB. C1, C2 and the trim were then scaled together to 87% until the best match at tt fell near the band centre, and the trim's pull-downs were left at minimum width. S11 is now -10.0 dB or better at every crossing and -11.7 dB or better at the CI corners, and the gain rose by about 0.5 dB.
