@@ -59,7 +59,6 @@ let run_end = 58n
 * Keep every result in the constant plot
 * A failed measure keeps its old value, so each one starts from 1e3 and is checked.
 let step_size = largest_step
-let direction = 1
 let step_try = 0
 let amp_try = 0
 let gap_meas = 0
