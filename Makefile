@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/flex_tank.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png test signoff check rf tail-sweep datasheet-curves crossings clean
+.PHONY: all logic layout layout-png test signoff check rf tail-sweep datasheet-curves crossings rc-compare clean
 
 all: logic
 
@@ -44,11 +44,11 @@ signoff: logic layout
 check: test signoff
 
 # Whole circuit at typical, both band edges
-rf: logic
+rf: logic layout
 	signoff sim $(CONFIG) rf --corner tt
 
 # Swing against every forced tail code at typical, recorded in doc/
-tail-sweep: logic
+tail-sweep: logic layout
 	signoff sim $(CONFIG) tail_sweep --corner tt
 	$(PYTHON) scripts/plot_tail_sweep.py build/signoff/flex_tank.sim.tail_sweep/spec/tail_sweep/tt
 
@@ -65,7 +65,7 @@ datasheet-curves: logic layout
 
 # Each block's shortest bench at the crossings outside CI, logs in build/crossings/
 CROSSINGS := ff_hot_low ff_hot_high ss_cold_rc_low ff_cold_rc_high sf_cold_low fs_cold_low sf_hot_low fs_hot_low
-CROSSING_BENCHES := bb startup cal_rest noise threshold rf
+CROSSING_BENCHES := bb startup cal_rest noise threshold rf sleep stress
 CELL_BENCHES := tail_dac:dac vco_core:vco_start freq_bank:bank mixer_quad:switch_ron
 VREF_CROSSINGS := ss_cold_vref_low ss_cold_vref_high
 VREF_BENCHES := threshold rf
@@ -90,6 +90,26 @@ crossings: logic layout
 	  done; \
 	done
 	grep -h "^row" build/crossings/*.log
+
+# Wiring resistance outside CI: the DAC and switch rows at typical on the c and the rc extraction, side by side
+rc-compare: build/layout/tail_dac.gds build/layout/mixer_quad.gds
+	mkdir -p build/rc
+	for pair in tail_dac:dac mixer_quad:switch_ron; do \
+	  cell=$${pair%%:*}; bench=$${pair##*:}; \
+	  for config in signoff rc; do \
+	    echo "signoff sim $$config/$$cell.toml $$bench --corner tt"; \
+	    signoff sim $$config/$$cell.toml $$bench --corner tt --out build/rc/$$cell.$$config \
+	      > build/rc/$$cell.$$config.log 2>&1 || { tail -5 build/rc/$$cell.$$config.log; exit 1; }; \
+	  done; \
+	done
+	@printf '%-10s %10s %10s %10s %8s\n' figure c rc rc-c change
+	@for pair in tail_dac:lsb_ua tail_dac:full_ma mixer_quad:ron_ohm; do \
+	  cell=$${pair%%:*}; figure=$${pair##*:}; \
+	  c=$$(grep -o "$$figure=[-0-9.e+]*" build/rc/$$cell.signoff.log | head -1 | cut -d= -f2); \
+	  rc=$$(grep -o "$$figure=[-0-9.e+]*" build/rc/$$cell.rc.log | head -1 | cut -d= -f2); \
+	  test -n "$$c" && test -n "$$rc" || { echo "no $$figure in build/rc/$$cell.*.log"; exit 1; }; \
+	  awk -v f=$$figure -v c=$$c -v r=$$rc 'BEGIN { printf "%-10s %10.4g %10.4g %+10.4g %+7.2f%%\n", f, c, r, r - c, 100 * (r - c) / c }'; \
+	done
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iref vdd ibias 10u
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 
 * Source: the tank resistance from VCM, differential ac 1 V
 vacp srcp vcm dc 0 ac 0.5

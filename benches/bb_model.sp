@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 ven en 0 {vdd}
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 
 * Differential drive about the mixer common mode, noiseless
 vdiff diff 0 dc 0 ac 1

@@ -10,11 +10,15 @@ vk0 k0 0 dc 0
 vk1 k1 0 dc 0
 vk2 k2 0 dc 0
 
+* Plate bias from the bias cell's divider
+vbk vbk_src 0 {vdd/2}
+rbk vbk_src vbk 25k
+
 * Tank: coil, a MIM for the core's 0.3 pF, bank
 xcoil lop lon ct coil_vco
 vct ct 0 {vdd/2}
 xcore lop lon sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1
-xdut lop lon k0 k1 k2 vdd 0 freq_bank
+xdut lop lon k0 k1 k2 vbk vdd 0 freq_bank
 
 * Differential test current into the tank
 iin lon lop dc 0 ac 1

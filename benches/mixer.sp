@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 ven en 0 {vdd}
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 
 * Buffered copy of VCM for the test circuits, so that their currents leave the bias alone
 ecm cm 0 vcm 0 1

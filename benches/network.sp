@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 ven en 0 {vdd}
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 
 * Trim pins, set by the control block
 vk0 k0 0 0
@@ -21,7 +21,7 @@ vsp sp 0 dc 0 ac 1
 vsn sn 0 dc 0 ac -1
 rsp sp rfp 25
 rsn sn rfn 25
-xmatch rfp rfn xp xn k0 k1 k2 vdd 0 input_match
+xmatch rfp rfn xp xn k0 k1 k2 vbk vdd 0 input_match
 xcoil xp xn vcm coil_in
 
 * Mixer switches held off, so only their junction and overlap capacitance loads the network

@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
-xbias ibias nbias pbias vcm vg vdd vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk vdd 0 eni vdd 0 bias
 vbank0 bank0 0 dc {vdd * (bank - 2 * floor(bank / 2))}
 vbank1 bank1 0 dc {vdd * (floor(bank / 2) - 2 * floor(bank / 4))}
 vbank2 bank2 0 dc {vdd * floor(bank / 4)}
@@ -17,7 +17,7 @@ vsrc srcp srcn dc 0 ac 2
 rdc srcn 0 1g noisy=0
 rsp srcp rfp 25
 rsn srcn rfn 25
-xmatch rfp rfn xp xn bank0 bank1 bank2 vdd 0 input_match
+xmatch rfp rfn xp xn bank0 bank1 bank2 vbk vdd 0 input_match
 xcoil xp xn vcm coil_in
 xmixer xp xn ifp ifn lo lo 0 0 mixer_quad
 vlo lo 0 dc 1

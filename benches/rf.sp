@@ -43,6 +43,7 @@ rclk clk_src clk 50
 * calibration on the picked code, EN crossing 1 ns after a clock edge
 ven en_src 0 pwl(0 0 1n 0 2n {vdd} 261n {vdd} 262n 0 {t_slow_clock + 1n} 0 {t_slow_clock + 2n} {vdd})
 ren en_src en 50
+vpd pd 0 dc 0
 
 * Bank pins, set by the control block
 vbank0 bank0 0 dc {vdd}
@@ -50,15 +51,15 @@ vbank1 bank1 0 dc {vdd}
 vbank2 bank2 0 dc 0
 
 * Amplitude search in Icarus, driving the tail DAC's own input drivers
-aadc [clk en cmp] [dclk den dcmp] logic_in
+aadc [clk en pd cmp] [dclk den dpd dcmp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-acal [dcmp den dclk] [ddone dt3 dt2 dt1 dt0] amp_cal
+acal [dcmp dpd den dclk] [ddone dt3 dt2 dt1 dt0] amp_cal
 .model amp_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/amp_cal.vvp"] delay=100p
 adac [dt0 dt1 dt2 dt3 ddone] [tail0 tail1 tail2 tail3 done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * Device under test
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en pd bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 

@@ -16,6 +16,7 @@ rclk clk_src clk 50
 * 151.5 ns and one on bank 7 at 301.5 ns, each 1 ns after a clock edge
 ven en_src 0 pwl(0 0 1n 0 2n {vdd} 142n {vdd} 143n 0 151n 0 152n {vdd} 252n {vdd} 253n 0 301n 0 302n {vdd})
 ren en_src en 50
+vpd pd 0 dc 0
 
 * Base current only: tail code 0
 vbank0 bank0 0 dc {vdd}
@@ -30,7 +31,7 @@ vtail3 tail3 0 dc 0
 rsp rfp 0 25
 rsn rfn 0 25
 
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en pd bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 ccmp cmp 0 10f

@@ -18,7 +18,7 @@ iref vdd ibias 10u
 vref vref_src 0 1.2
 rref vref_src vref 1k
 ven en 0 {vdd}
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 
 * Bank and tail code pins
 .func bit_of(c, b) {floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}
@@ -33,7 +33,7 @@ btail3 tail3 0 v = {vdd} * (time < {t_switch} ? bit_of({code_a}, 3) : bit_of({co
 * Oscillator, tail current brought out
 xcoil_vco lop lon loct coil_vco
 xvco lop lon tailn vdd 0 vco_core
-xbank lop lon bank0 bank1 bank2 vdd 0 freq_bank
+xbank lop lon bank0 bank1 bank2 vbk vdd 0 freq_bank
 vtail tailn tail 0
 xdac tail en tail0 tail1 tail2 tail3 nbias vdd 0 tail_dac
 

@@ -12,6 +12,7 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 0.5n 0 1.5n {vdd})
 ren en_src en 50
+vpd pd 0 dc 0
 vbank0 bank0 0 dc {vdd}
 vbank1 bank1 0 dc {vdd}
 vbank2 bank2 0 dc 0
@@ -32,7 +33,7 @@ brfn rfn_src 0 v = -{amp} * sin(6.283185307 * v(ftone) * time)
 rsp rfp_src rfp 25
 rsn rfn_src rfn 25
 
-xdut vdd 0 rfp rfn bbp bbn ibias vref clk en bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
+xdut vdd 0 rfp rfn bbp bbn ibias vref clk en pd bank0 bank1 bank2 tail0 tail1 tail2 tail3 cmp done flex_tank
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 ccmp cmp 0 10f

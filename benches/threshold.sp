@@ -34,7 +34,7 @@ rlop lop_src lop 300
 rlon lon_src lon 300
 
 * Detector and comparator as in the loop
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 xdet lop lon vref det ref nbias en vdd 0 peak_detector
 xcmp det ref clk en done pbias cmp vdd 0 comparator
 ccmp cmp 0 10f

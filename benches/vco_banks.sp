@@ -17,7 +17,7 @@ iref vdd ibias 10u
 vref vref_src 0 1.2
 rref vref_src vref 1k
 ven en 0 {vdd}
-xbias ibias nbias pbias vcm vg en vdd 0 bias
+xbias ibias nbias pbias vcm vg vbk en 0 eni vdd 0 bias
 
 * Bank code stepped, tail code fixed
 .func bit_of(c, b) {floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}
@@ -32,7 +32,7 @@ vtail3 tail3 0 {vdd * bit_of(code, 3)}
 * Oscillator with its tank loads
 xcoil_vco lop lon loct coil_vco
 xvco lop lon tail vdd 0 vco_core
-xbank lop lon bank0 bank1 bank2 vdd 0 freq_bank
+xbank lop lon bank0 bank1 bank2 vbk vdd 0 freq_bank
 xdac tail en tail0 tail1 tail2 tail3 nbias vdd 0 tail_dac
 xmixer xp xn ifp ifn lop lon vg 0 mixer_quad
 xcoil_in xp xn vcm coil_in

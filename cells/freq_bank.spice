@@ -1,6 +1,6 @@
 * Switched-MIM frequency bank
 
-.subckt freq_bank LOP LON K0 K1 K2 VDD VSS
+.subckt freq_bank LOP LON K0 K1 K2 VBK VDD VSS
 * Bit 0: 45 fF differential after off-state loss, 1/7 of the 0.32 pF that moves 2.62 GHz to 2.26 GHz
 xc0p LOP a0 sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 m=1 $ 110 fF a side, in series 55 fF
 xc0n LON b0 sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 m=1
@@ -35,18 +35,24 @@ xp2b b2 k2g VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 ad=0.29 as=0.29 
 xcfixa LOP LON sky130_fd_pr__cap_mim_m3_1 w=13.30 l=8.40 m=1 $ two halves with opposite top plates load LOP and LON alike
 xcfixb LON LOP sky130_fd_pr__cap_mim_m3_1 w=13.30 l=8.40 m=1
 
-* Bit drivers: kNb biases the switch terminals high when the bit is off
-xi0a k0b K0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi0b k0b K0 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xi0c k0g k0b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi0d k0g k0b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xi1a k1b K1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi1b k1b K1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xi1c k1g k1b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi1d k1g k1b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xi2a k2b K2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi2b k2b K2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xi2c k2g k2b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi2d k2g k2b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+* Bit drivers
+* kNg swings from rail to rail. An off bit's kNb comes from VBK through a low-Vt NMOS gated by kNn,
+* which keeps most of VDD as gate drive while the plates charge, where a PMOS from VBK would have only
+* VBK. An on bit's kNb follows its plates to ground through the resistors.
+xi0a k0n K0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi0b k0n K0 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi0c k0g k0n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi0d k0g k0n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi0e VBK k0n k0b VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1a k1n K1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi1b k1n K1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi1c k1g k1n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi1d k1g k1n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi1e VBK k1n k1b VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2a k2n K2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi2b k2n K2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi2c k2g k2n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xi2d k2g k2n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xi2e VBK k2n k2b VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends freq_bank

@@ -9,8 +9,10 @@
 * (30 uA from VREF) keeps that near 3 ns. At 200 kohm it took 14 ns and a decision 25 ns after the
 * step read DET 2 mV from its settled level.
 * The 1.5 um width keeps the area, and with it the ratio mismatch, of the longer divider.
+* EN opens the divider at its foot, so VREF draws nothing while the detector is off.
 XRTOP VREF VB VSS sky130_fd_pr__res_high_po w=1.5 l=52.0
-XRBOT VB VSS VSS sky130_fd_pr__res_high_po w=1.5 l=119.5
+XRBOT VB VBS VSS sky130_fd_pr__res_high_po w=1.5 l=119.5
+XSWV VBS EN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=3.5 as=5.8 pd=24.7 ps=49.2 $ about 60 ohm, 0.2% of the lower leg
 
 * Gate bias and coupling
 XRBP VB GP VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ 25 kohm, 1.3 ns with the coupling cap

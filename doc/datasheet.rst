@@ -44,13 +44,16 @@ Pins
      - 10 uA into a diode-connected NMOS
    * - VREF
      - bias input
-     - 1.2 V reference behind 1 kohm, sets the detection threshold and draws 30 uA
+     - 1.2 V reference behind 1 kohm, sets the detection threshold and draws 30 uA while the detector is enabled
    * - CLK
      - digital input
      - 20 MHz calibration clock
    * - EN
      - digital input
-     - high enables the VCO, detector, amplifier and calibration
+     - high enables the VCO, detector, amplifier and calibration while PD is low
+   * - PD
+     - digital input
+     - high powers the part down, resets amp_cal and stops its clock
    * - BANK[2:0]
      - digital input
      - VCO frequency bank and input trim, code 0 is the highest frequency
@@ -84,7 +87,7 @@ Operating conditions
      - up to 0.5 pF per side
      - 0.5 pF
    * - CLK
-     - 20 MHz, 1 ns edges
+     - 20 MHz, 1 ns edges, running whenever PD falls
      -
    * - VREF
      - 1.2 V within 3%, behind 1 kohm
@@ -103,7 +106,7 @@ S11 holds at most -8 dB over the coil_in and pad ranges above. They come from th
 Calibration
 -----------
 
-The bias mirrors run from IBIAS whenever VDD is up, so no bias line slews at enable. When EN rises, the VCO tail units, the detector bleed and the amplifier switch on, and amp_cal synchronises EN in two flip-flops. It then applies tail code 1000 and waits one clock period, so the tank and the detector settle. In each of the next four periods the comparator fires on the falling clock edge and amp_cal keeps or clears the bit under test on the following rising edge. CMP high means the swing is above the threshold, so the bit is cleared. After the fourth decision the code is held and DONE rises. The comparator is armed only from EN until DONE, so the held code cannot move while DONE is high.
+The bias mirrors run from IBIAS whenever VDD is up and PD is low, so no bias line slews at enable. When EN rises, the VCO tail units, the detector bleed and the amplifier switch on, and amp_cal synchronises EN in two flip-flops. It then applies tail code 1000 and waits one clock period, so the tank and the detector settle. In each of the next four periods the comparator fires on the falling clock edge and amp_cal keeps or clears the bit under test on the following rising edge. CMP high means the swing is above the threshold, so the bit is cleared. After the fourth decision the code is held and DONE rises. The comparator is armed only from EN until DONE, so the held code cannot move while DONE is high.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +128,20 @@ EN low clears the code and DONE at once, with no clock edge needed. DONE comes a
 Each decision comes 25 ns after the code change. By then the detector has settled within 0.3 mV of its final reading whichever way the swing moved, so the code does not depend on the direction of the last step. The hold capacitors are small (0.1 pF), and the divider that biases the follower gates is 40 kohm, so the common-mode step that each code change puts on the tank leaves the gates within about 3 ns. With the loop's own timing the trip point lies at 1.214 V at tt, 1.208 V at ss_hot, 1.171 V at ss_cold and 1.226 V at ff_cold, and the trip points reached from above and from below differ by 0.2 to 2.0 mV of swing (threshold bench, 2026-12-21). The held swing lies up to one tail step below the trip point.
 
 The trip point follows VREF. A 1% change of VREF moves it by 0.75% (1.162 and 1.180 V at ss_cold for VREF 1% low and high, threshold bench), and at both the part still holds code 2 at 1.139 V (rf bench, doc/crossings.rst). The lowest calibrated swing over the corners and a 3-sigma part is about 1.09 V, so you must hold VREF within 3% of 1.2 V to keep the swing inside its 12% window with margin.
+
+Power-down
+----------
+
+PD high powers the part down for sleep. It opens the IBIAS pin from its diode and grounds the mirror gates, pulls every PMOS reference to VDD, turns off NBIAS, VCM, VG and the VBK follower, and takes the internal enable ENI (EN and not PD) low. ENI is the one enable of the VCO tail, the amplifier, the detector and the comparator, so PD high also opens the detector's VREF divider and disarms the comparator, whatever EN does. amp_cal is reset at once and its clock stops behind a latch gate, so no flip-flop toggles while CLK runs.
+
+After PD falls, the bias settles within 1% of its final values within the wake-up time, and amp_cal counts 14 rising CLK edges (700 ns at 20 MHz) after PD falls before it lets EN through. The count starts with PD's own two-flop synchroniser, so the clock must run when PD falls, and a clock faster than 20 MHz shortens the count below the wake-up time.
+
+The sequence is:
+
+1. Power up with PD high and EN low. The part draws leakage only.
+2. Take PD low with CLK running.
+3. Take EN high at any time. If EN rises after the count, DONE rises on the seventh rising CLK edge with EN high, as without PD. If EN is already high, or rises during the count, the calibration starts at the end of the count and DONE rises at most 1100 ns after PD falls. Both orders hold the same code.
+4. To sleep, take PD high. EN may stay high. The code and DONE clear at once, and the next PD release calibrates again.
 
 Changing BANK
 -------------

@@ -260,23 +260,23 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
    * - R4.3
      - With every bank bit off at ff_cold the bank's off plates peak at 2.60 to 2.79 V with their gates at 0 V, above the 1.95 V of nfet_01v8.
      - serious
-     - Not done yet: the next work item adds a row of the largest terminal voltage of every device on the tank and RF nets.
-     - none yet
+     - The off plates of the bank and of the input trim now sit at VBK, about 0.9 V, from a low-Vt follower in the bias cell, so they swing about 0.8 V either way of mid-supply. Each off bit takes VBK through a low-Vt NMOS gated at full VDD, and the switch gates keep their full swing. The stress bench drives the whole front end through every bank code at tail codes 8 and 15 under a -25 dBm tone, and the project row device_voltage holds the largest voltage between any two terminals of every 1.8 V transistor on the tank and RF nets (those with a terminal on a tank or RF port of its cell, or on a plate that a MIM couples to one) at 1.98 V.
+     - device_voltage: 1.855 V at tt, 1.672 V at ss_hot, 1.758 V at ss_cold, 2.057 V at ff_cold, where the bank's off switches now see at most 1.63 V (stress bench, signoff sim at each corner, 2026-12-21). The row is missed at ff_cold and stands in signoff/pending: the VCO tank itself peaks 20 to 80 mV above VDD there, and the on switches' gates sit at VDD over plates that ripple below ground (doc/failures.rst).
    * - R4.4
      - The tail DAC's 1.4 mA base path runs through single via2 cuts and its base switch through single via1 cuts, above the kit's current per cut at 90 C. The tank current was not budgeted.
      - serious
-     - Not done yet: the next work item sizes every DC and tank path to the kit's figures.
-     - none yet
+     - Every DC path of tail_dac and mixer_quad and the tank wiring of vco_core and freq_bank are sized to the kit's figures at 90 C (technology LEF), with the current and the capacity written beside each strap and via array in layout/. The DAC's units reach a met3 VSS plate through a met2 sheet and a via1 column on every source strip. The tank carries 16.5 mA RMS at 1.40 V differential peak (a VCO transient at tt), and the bank's tank bus is rated for 25.3 mA.
+     - Each cell DRC clean with an LVS match and its own row (signoff run of each cell configuration, 2026-12-21): DNL 0.002 LSB, start-up 5.1 ns, largest bank step 69.4 MHz, switch on-resistance 89.7 ohm at worst.
    * - R4.5
      - A resistance-and-capacitance extraction moves the DAC LSB by -17% and the worst switch on-resistance from 67 to 84 ohm.
      - serious
-     - Not done yet: the next work item, with a resistance comparison outside CI.
-     - none yet
+     - Wider straps, a via1 column on every strip, metal1 over 90% of the mixer's strips and a met3 VSS plate under the DAC. ``make rc-compare`` runs the rows at tt on the c and the rc extraction outside CI, and doc/resistance.rst records it. The comment in mixer_quad.tcl now gives the rc figure.
+     - DAC LSB -1.4% (was -17%), full scale -1.1%. Switch on-resistance 67.4 to 77.1 ohm, +9.7 ohm against the 5 ohm asked (was +16.9 ohm), 7.8 ohm of it in the switches' diffusion contacts. The mixer's miss stands in signoff/pending (make rc-compare, 2026-12-21).
    * - R4.6
      - With EN low the part draws 248 to 270 uA.
      - serious
-     - Not done yet: the next work item adds a PD pin.
-     - none yet
+     - A PD pin. PD high opens the IBIAS pin from its diode and grounds the mirror gates, pulls every PMOS reference to VDD and NBIAS, VG and the VCM mirror off, opens the VBK divider, and takes the internal enable ENI (EN and not PD) low, which opens the detector's VREF divider, disarms the comparator and turns off the DAC, the bleed and the amplifier. amp_cal is reset and its clock gated. After PD falls the bias settles to 1% within the wake-up time, and amp_cal counts 14 clock periods (700 ns) before it starts.
+     - sleep bench with PD and EN high and CLK running, mean over two clock periods: VDD current 0.0005 to 0.019 uA, IBIAS and VREF currents below 0.0001 uA at every corner, and 1.27 uA from VDD at the ff 1.98 V 85 C crossing, over the 1 uA asked, which is the leakage of the logic and the DAC (signoff sim, 2026-12-21). Wake row: the bias settles within 1% in 333 ns at ff_cold to 546 ns at ss_hot, against 700 ns, and in at most 609 ns at the eight crossings (fs_hot_low).
    * - R4.7
      - The noise bench converts the loaded tank to IF at -3.92 dB where the transistors convert at -0.42 dB, so it reads 8.70 dB at tt where a periodic analysis gives 6.25 dB.
      - serious
@@ -310,8 +310,8 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
    * - R4.13
      - The mixer's coupling capacitors put their bottom plates on the gates.
      - minor
-     - Not done yet: the next work item.
-     - none yet
+     - The capacitors are turned: top plates on the gates, bottom plates on LOP and LON, in the schematic and the layout.
+     - The gates' capacitance to VSS falls from 17.6 to 8.0 fF each, and LOP and LON gain 10 fF each (mixer_quad extraction, 2026-12-21). LVS matches.
    * - R4.14
      - No deep n-well or double guard ring round the mixer and VCO, and the wiring between cells is not extracted.
      - minor
@@ -320,8 +320,8 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
    * - R4.15
      - amp_cal is reset only by EN low, and the datasheet does not say so.
      - minor
-     - Not done yet: the next work item resets amp_cal from PD. The datasheet states that EN low clears the code and DONE.
-     - none yet
+     - PD high resets amp_cal at once and gates its clock. The datasheet gives the PD and EN sequence, power-up with PD high among it.
+     - logic_bench and logic_reset with PD reset from any state, no flop or output change while PD is high with CLK running, the wake-up count, PD falling with EN high and PD pulses during a search: 0 errors and 0 unknown outputs (logic bench, 2026-12-21). The planted fault amp_cal_no_wake_count fails logic_bench.
    * - R4.16
      - The logic bench had no lower bound on the DONE time, nf_stretch's miss was not in signoff/pending, and the datasheet omits the bb_amp output common mode.
      - minor
@@ -340,13 +340,13 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
    * - P8
      - PD released with EN high would calibrate inside the wake-up.
      - serious
-     - Not done yet: the next work item.
-     - none yet
+     - amp_cal counts 14 rising clock edges after PD falls, two of them in the PD synchroniser, before its EN synchroniser may pass EN. DONE comes within 400 ns of the later of EN and the end of the count, and at most 1100 ns after PD when EN is already high.
+     - wake bench at ss_cold, on its own in-band code: EN rising 751 ns after PD gives DONE in 302 ns and PD falling with EN high gives DONE 1003 ns after PD, both holding code 2 at 1.135 V on bank 2 at 2.458 GHz (wake bench, signoff sim at ss_cold, 2026-12-21). logic_bench checks both orders over 255 swing curves.
    * - P9
      - Sleep paths that PD would not cut (armed comparator, VREF divider, amp_cal's clock).
      - serious
-     - Not done yet: the next work item.
-     - none yet
+     - ENI, EN and not PD, arms the comparator and enables the detector, whose VREF divider is now opened at its foot by ENI, so the VREF pin draws nothing whenever the detector is off. amp_cal's clock passes a latch gate that closes while PD is high.
+     - sleep rows at every corner as under R4.6, and the comparator's clock gate holds its core in reset while ENI is low.
    * - P10
      - Recentring the trim trades fs at 2.48 GHz against sf at 2.40 GHz, a finer trim keeps the error, and a lower port Q costs noise.
      - serious

@@ -134,3 +134,47 @@ A maximum time step of 20 ps instead of 10 ps in the RF testbenches moved the LO
 Input match below the band at the skew crossings
 ------------------------------------------------
 The rf testbench at fs, 1.62 V, -20 C with res and cap high read S11 of -7.50 dB at 2.48 GHz, and the same testbench at sf read -6.89 dB, at ss with res and cap low -7.70 dB and at ff with res and cap high -8.03 dB, while the CI corners kept 0.15 to 0.25 dB of margin on -8 dB. The trim follows the bank code, not the LO. The VCO's capacitance is mostly NMOS, so sf runs one bank step faster than fs, takes one code more for the same LO and puts the network one trim step (2%) lower, and the mixer adds 75 to 90 fF across XP and XN that no code tracks. The network's best match sat 4 to 9% below the LO at every corner, so the high edge had the least room. Cutting the trim's junction capacitance was tried first: it holds about 1% of the capacitance across XP and XN, and removing it all gained only 0.1 to 0.2 dB. C1, C2 and the trim were then scaled together to 87% until the best match at tt fell near the band centre, and the trim's pull-downs were left at minimum width. S11 is now -10.0 dB or better at every crossing and -11.7 dB or better at the CI corners, and the gain rose by about 0.5 dB.
+
+Bank plates biased from a plain divider
+---------------------------------------
+The off plates of the frequency bank and the input trim were first biased at VBK from a divider of 25 kohm Thevenin resistance with 2 pF. When all three bank bits turn off, their plates draw about 2 pC from VBK within a few nanoseconds, and VBK sagged to 0.41 to 0.52 V. The plates were then still about 0.45 V short of VBK 20 ns later and forward-biased their junctions for 25 to 50 ns, which moves the LO by about 5 MHz across a bank search segment. VBK now comes from a low-Vt NMOS follower biased at 20 uA, which sources far more than its bias current when the plates pull it down.
+
+PMOS from VBK too weak to charge the plates
+-------------------------------------------
+The off level of each bank bit first came from an inverter whose PMOS had its source on VBK. Its gate drive is then only VBK, about 0.8 V at 1.62 V, near the PMOS threshold, and an 8 um device passed 1.8 uA at ss_cold, so the plates did not recharge within the run. A low-Vt PMOS needed 16 um and a well of its own to come close. A 2 um low-Vt NMOS from VBK, gated by the inverted bit at full VDD, charges the plates as fast with no well, and the input trim uses the same driver.
+
+Bank driver fed from the switch gate
+------------------------------------
+A kNb driver that took its input from kNg let kNg fall before kNb rose, and the gate edge pulled kNb 60 mV below ground, which put 2.03 V from the switch gate to kNb. Each driver now takes its input from the earlier stage kNn.
+
+First wake-up count too short
+-----------------------------
+amp_cal was first set to wait 8 clock periods (400 ns) after PD falls. The sleep testbench found the bias settling to 1% in 449 ns at tt and 566 ns at ss_hot, set by VG, which charges its 4 pF from 20 uA, and by VCM, which carries the VG replica's current. The count is now 14 periods (700 ns), and the wake row holds the settling time to it.
+
+Stress testbench edges of 100 ps
+--------------------------------
+The first stress testbench stepped the bank pins with 100 ps edges from ideal sources. The bank and trim drivers then overshot VDD by up to 62 mV through their own gate-drain capacitance, which added to the largest terminal voltage figure. The pins now have 1 ns edges, as the clock does.
+
+VCO tank above VDD at ff_cold
+-----------------------------
+With the bank plates at VBK, the stress testbench still reads 2.06 V at ff_cold (1.98 V, -20 C), on tail codes 8 and 15. The tank itself peaks 20 to 80 mV above VDD there. Its DC level is VDD less the low-Vt PMOS's Vsg, which is smallest at ff_cold, and the swing is limited by the PMOS pair conducting in reverse, so each side swings a little above the supply. The NMOS pair then sees up to 2.06 V from gate and drain to the substrate. The gates of the bank and trim switches that are on sit at VDD while their plates ripple 10 to 80 mV below ground, and the gate nodes pick up a few tens of millivolts when a bank bit switches. No fix was kept. A resistor from VDD to the PMOS sources would lower the tank by I R at ff_cold, but it takes the same drop from the DAC's headroom at ss_cold, where the stack was sized to leave 0.2 V. Regular-Vt PMOS would lower the tank DC by about 0.15 V and break the same headroom.
+
+amp_cal testbench hang
+----------------------
+The first logic testbench run with PD never ended. The wake-up check read the time of PD's fall before the PD monitor had updated it in the same time step, so the wait came out negative and Icarus took it as a huge delay. The task that drops PD now records the time itself.
+
+amp_cal unknown with PD held low
+--------------------------------
+A wake-up state that only PD resets stays unknown in a simulation that starts with PD low, and the search never starts. The decks hold PD low from time 0, as a part does that has been awake for a long time. The PD synchroniser and the wake-up counter now have initial values in the RTL, which synthesis drops. Silicon powered up with PD low reaches the same state within the wake-up count, because the counter saturates from any value, but you must power up with PD high, as the datasheet says.
+
+Mixer metal1 cover at the strip ends
+------------------------------------
+To lower the mixer's wire resistance the metal1 cover of the switch strips was set to 100% of the strip, and the generator's signed coverage then overshot the strip end by one contact size, which gave li.3 and m1.2 errors at the gate straps. The cover is 90%.
+
+Mixer gate island too close to its capacitor
+--------------------------------------------
+Turning the mixer's coupling capacitors put the gate bus on a met3 island 0.8 um from the bottom plate, which failed capm.2b_a (1.2 um) and capm.11 (1.34 um). The capacitors moved out to leave 1.4 um, and Magic refused to place the second capacitor through a copy of the first at the same point, so it is placed directly at its final position.
+
+Mixer wire resistance
+---------------------
+A resistance extraction at tt moved the worst switch from 67 to 84 ohm. Wider straps alone gave 80.2 and then 77.4 ohm, because the strips' own diffusion contacts dominate, not the straps that the layout comment had assumed. With metal1 over 90% of each strip, 2.75 um straps and 8 via1 cuts a strip, the move is 9.7 ohm, of which 7.8 ohm lies in the contacts. It misses the 5 ohm budget and stands in signoff/pending.

@@ -13,18 +13,19 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Port drive and load
-set_input_transition 0.15 [get_ports {en cmp}]
+set_input_transition 0.15 [get_ports {en pd cmp}]
 set_load 0.01 [get_ports {tail[*] done}]
 
 # The comparator decides at the falling edge of clk, so cmp is launched half a period ahead of the capture.
 set_input_delay -clock clk -clock_fall -max 2.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
 
-# en clears every register at once and its release reaches the search only through the
-# two-flop synchroniser, so its recovery and removal checks are not real. Keep a loose bound on the wire.
-set_input_delay -clock clk 0.0 [get_ports en]
-set_max_delay -ignore_clock_latency 10.0 -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+# en and pd clear every register at once. The release of en reaches the search only through the
+# two-flop synchroniser, and that of pd through its own synchroniser while the gated clock is
+# still stopped, so their recovery and removal checks are not real. Keep a loose bound on the wires.
+set_input_delay -clock clk 0.0 [get_ports {en pd}]
+set_max_delay -ignore_clock_latency 10.0 -from [get_ports {en pd}]
+set_false_path -hold -from [get_ports {en pd}]
 
 # Tail DAC switch drivers
 set_output_delay -clock clk -max 5.0 [get_ports {tail[*] done}]

@@ -61,9 +61,16 @@ proc via1 {x y} {
     pad via1 $x $y 0.26 0.26
 }
 
+# Run a via1 bar up a source or drain column from y1 to y2
+proc bar {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.08}] [expr {$x + 0.13}] [expr {$y2 + 0.08}]
+    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.08}] [expr {$x + 0.13}] [expr {$y2 + 0.08}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
 # Label a port on metal in the top cell
 proc pin {name layer x1 y1 x2 y2} {
-    set order {LOP LON K0 K1 K2 VDD VSS}
+    set order {LOP LON K0 K1 K2 VBK VDD VSS}
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name center $layer
     port make [expr {[lsearch $order $name] + 1}]
@@ -78,6 +85,7 @@ set fingers {2 2 4}
 set finger_w {6 12 12}
 set lengths {60 30 15}
 set sides {7.28 10.35 14.71}
+set straps {1.2 1.6 1.6}
 set lanes {{0} {-1.5 1.5} {-3.0 3.0}}
 set rx {20.3 18.3 16.3}
 set level {0.8 0 -0.8}
@@ -96,62 +104,82 @@ set fixed_l 8.4
 set lower 42.6
 set upper [expr {$lower + $fixed_l + 1.6}]
 
-# Draw the drivers, two inverters a bit, nfets under pfets
+# Draw the drivers: two inverters and the VBK pass device a bit. The pass
+# nfets stand outside the wells, whose gaps they fill.
 set yn [expr {$base + 3.0}]
 set yp [expr {$yn + 3.5}]
 set ym [expr {($yn + $yp) / 2.0}]
+set yf [expr {$yn + 0.675}]
+set yv [expr {$yn + 0.9}]
 set gate_y {11.5 12.3 13.1}
-rect nwell -6.8 [expr {$yp - 1.57}] 6.8 [expr {$yp + 1.57}]
-for {set c 0} {$c < 6} {incr c} {
-    set bit [expr {$c / 2}]
-    set x [expr {-5.5 + 2.2 * $c}]
-    device sky130_fd_pr__nfet_01v8 drvn$c $x $yn {w 0.65 l 0.15 nf 1 botc 0 viagb 100}
-    device sky130_fd_pr__pfet_01v8 drvp$c $x $yp {w 1.3 l 0.15 nf 1 topc 0 viagt 100 viagb 0}
+set first -9.0
+set pitch 7.0
+for {set bit 0} {$bit < 3} {incr bit} {
+    set xa [expr {$first + $pitch * $bit}]
+    set xf [expr {$xa + 4.6}]
+    rect nwell [expr {$xa - 1.3}] [expr {$yp - 1.57}] [expr {$xa + 3.5}] [expr {$yp + 1.57}]
 
-    # Tie the sources to the rings
-    rect m1 [expr {$x - 0.335}] [expr {$yn - 0.9}] [expr {$x - 0.105}] [expr {$yn - 0.4}]
-    rect m1 [expr {$x - 0.335}] [expr {$yp + 0.7}] [expr {$x - 0.105}] [expr {$yp + 1.3}]
+    for {set stage 0} {$stage < 2} {incr stage} {
+        set x [expr {$xa + 2.2 * $stage}]
+        device sky130_fd_pr__nfet_01v8 drvn$bit$stage $x $yn {w 0.65 l 0.15 nf 1 botc 0 viagb 100}
+        device sky130_fd_pr__pfet_01v8 drvp$bit$stage $x $yp {w 1.3 l 0.15 nf 1 topc 0 viagt 100 viagb 0}
 
-    # Join the gates and the drains
-    rect m1 [expr {$x - 0.145}] [expr {$yn + 0.4}] [expr {$x + 0.145}] [expr {$yp - 0.75}]
-    via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
-    via1 [expr {$x + 0.22}] [expr {$yp + 0.18}]
-    rect m2 [expr {$x + 0.09}] [expr {$yn - 0.2}] [expr {$x + 0.35}] [expr {$yp + 0.2}]
+        # Tie the sources to the rings
+        rect m1 [expr {$x - 0.335}] [expr {$yn - 0.9}] [expr {$x - 0.105}] [expr {$yn - 0.4}]
+        rect m1 [expr {$x - 0.335}] [expr {$yp + 0.7}] [expr {$x - 0.105}] [expr {$yp + 1.3}]
 
-    if {$c % 2 == 0} {
-        # Bring the input down to the cell edge on metal2
-        rect m1 [expr {$x - 0.95}] [expr {$ym - 0.15}] $x [expr {$ym + 0.15}]
-        via1 [expr {$x - 0.8}] $ym
-        rect m2 [expr {$x - 0.95}] 0 [expr {$x - 0.65}] [expr {$ym + 0.2}]
-        pin K$bit metal2 [expr {$x - 0.95}] 0 [expr {$x - 0.65}] 0.3
-
-        # Run the bias output down to its resistor line
-        set y [expr {$base + [lindex $level $bit]}]
-        rect m2 [expr {$x + 0.07}] [expr {$y - 0.2}] [expr {$x + 0.37}] $yn
-        pad m3 [expr {$x + 0.22}] $y 0.5 0.4
-        pad via2 [expr {$x + 0.22}] $y 0.28 0.28
-        set far [lindex $rx $bit]
-        rect m3 [expr {-$far - 0.25}] [expr {$y - 0.2}] [expr {$far + 0.25}] [expr {$y + 0.2}]
-
-        # Feed the second inverter
-        set next [expr {$x + 2.2}]
-        rect m2 [expr {$x + 0.07}] [expr {$ym - 0.15}] [expr {$x + 1.33}] [expr {$ym + 0.15}]
-        via1 [expr {$x + 1.2}] $ym
-        rect m1 [expr {$x + 1.2}] [expr {$ym - 0.15}] $next [expr {$ym + 0.15}]
-    } else {
-        # Run the gate output up to its lanes
-        set y [lindex $gate_y $bit]
-        rect m2 [expr {$x + 0.07}] $yp [expr {$x + 0.37}] [expr {$y + 0.2}]
-        pad m3 [expr {$x + 0.22}] $y 0.5 0.4
-        pad via2 [expr {$x + 0.22}] $y 0.28 0.28
-        set left [expr {min([lindex $lanes $bit 0], $x + 0.22)}]
-        set right [expr {max([lindex $lanes $bit end], $x + 0.22)}]
-        rect m3 [expr {$left - 0.25}] [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
+        # Join the gates and the drains
+        rect m1 [expr {$x - 0.145}] [expr {$yn + 0.4}] [expr {$x + 0.145}] [expr {$yp - 0.75}]
+        via1 [expr {$x + 0.22}] [expr {$yn - 0.155}]
+        via1 [expr {$x + 0.22}] [expr {$yp + 0.18}]
+        rect m2 [expr {$x + 0.09}] [expr {$yn - 0.2}] [expr {$x + 0.35}] [expr {$yp + 0.2}]
     }
+
+    # Bring K down to the cell edge on metal2
+    rect m1 [expr {$xa - 0.95}] [expr {$ym - 0.15}] $xa [expr {$ym + 0.15}]
+    via1 [expr {$xa - 0.8}] $ym
+    rect m2 [expr {$xa - 0.95}] 0 [expr {$xa - 0.65}] [expr {$ym + 0.2}]
+    pin K$bit metal2 [expr {$xa - 0.95}] 0 [expr {$xa - 0.65}] 0.3
+
+    # Feed kNn to the second inverter and on to the pass gate
+    rect m2 [expr {$xa + 0.07}] [expr {$ym - 0.15}] [expr {$xa + 1.33}] [expr {$ym + 0.15}]
+    via1 [expr {$xa + 1.2}] $ym
+    rect m1 [expr {$xa + 1.2}] [expr {$ym - 0.15}] [expr {$xa + 2.2}] [expr {$ym + 0.15}]
+    rect m1 [expr {$xa + 2.2}] [expr {$yf + 1.005}] [expr {$xf + 0.145}] [expr {$yf + 1.235}]
+
+    # Run the gate output up to its lanes
+    set x [expr {$xa + 2.2}]
+    set y [lindex $gate_y $bit]
+    rect m2 [expr {$x + 0.07}] $yp [expr {$x + 0.37}] [expr {$y + 0.2}]
+    pad m3 [expr {$x + 0.22}] $y 0.5 0.4
+    pad via2 [expr {$x + 0.22}] $y 0.28 0.28
+    set left [expr {min([lindex $lanes $bit 0], $x + 0.22)}]
+    set right [expr {max([lindex $lanes $bit end], $x + 0.22)}]
+    rect m3 [expr {$left - 0.25}] [expr {$y - 0.2}] [expr {$right + 0.25}] [expr {$y + 0.2}]
+
+    # Place the pass device with its ring on the ground rail
+    device sky130_fd_pr__nfet_01v8_lvt drvf$bit $xf $yf {w 2 l 0.15 nf 1 botc 0 viagb 100}
+    stack [expr {$xf - 0.22}] $yv 0 2
+
+    # Run kNb down to its resistor line
+    set y [expr {$base + [lindex $level $bit]}]
+    via1 [expr {$xf + 0.22}] [expr {$yn - 0.25}]
+    rect m2 [expr {$xf + 0.07}] [expr {$y - 0.2}] [expr {$xf + 0.37}] [expr {$yn - 0.25}]
+    pad m3 [expr {$xf + 0.22}] $y 0.5 0.4
+    pad via2 [expr {$xf + 0.22}] $y 0.28 0.28
+    set far [lindex $rx $bit]
+    rect m3 [expr {-$far - 0.25}] [expr {$y - 0.2}] [expr {$far + 0.25}] [expr {$y + 0.2}]
 }
 
-# Draw the driver rails
-rect m1 -6.6 [expr {$yp + 1.19}] 6.6 [expr {$yp + 1.42}]
+# Join the pass devices to VBK on metal3. It carries leakage, and the plate
+# charge (about 2 pC) when bits turn off: 0.4 um met3, 2.7 mA DC.
+set xv0 [expr {$first + 4.6 - 0.22}]
+set xv2 [expr {$first + 2 * $pitch + 4.6 - 0.22}]
+rect m3 [expr {$xv0 - 0.25}] [expr {$yv - 0.2}] [expr {$xv2 + 1.5}] [expr {$yv + 0.2}]
+pin VBK metal3 [expr {$xv2 + 0.5}] [expr {$yv - 0.2}] [expr {$xv2 + 1.5}] [expr {$yv + 0.2}]
+
+# Draw the driver rails, which carry gate charge only
+rect m1 [expr {$first - 1.1}] [expr {$yp + 1.19}] [expr {$first + 2 * $pitch + 3.3}] [expr {$yp + 1.42}]
 pin VDD metal1 -1 [expr {$yp + 1.19}] 1 [expr {$yp + 1.42}]
 rect m1 [expr {-$trunk - 0.3}] [expr {$yn - 1.07}] [expr {$trunk + 0.3}] [expr {$yn - 0.84}]
 pin VSS metal1 -1 [expr {$yn - 1.07}] 1 [expr {$yn - 0.84}]
@@ -169,10 +197,19 @@ foreach s {-1 1} {
 }
 rect m1 [expr {-$trunk - 0.3}] [expr {$base - 1.7625}] [expr {$trunk + 0.3}] [expr {$base - 1.5325}]
 
-# Draw the bank bits
+# Draw the bank bits. The tank carries 16 mA RMS at the top of the swing
+# window, and an on bit takes its share of the 1.06 pF. Capacities are the
+# kit's at 90 C; its cut figures are DC averages, applied here to RMS.
+# bit 0 plate 0.8 mA RMS: 2.0 um met3 wire, 29.8 mA; 1.2 um met2 strap, 7.3 mA; 6 via2, 2.9 mA
+# bit 1 plate 1.7 mA RMS: 2.0 um met3 wire, 29.8 mA; 1.6 um met2 strap, 9.8 mA; 9 via2, 4.3 mA
+# bit 2 plate 3.3 mA RMS: 2.0 um met3 wire, 29.8 mA; 1.6 um met2 strap, 9.8 mA; 15 via2, 7.2 mA
+# bit 0 busiest column 0.42 mA RMS: 3 via1, 0.87 mA; 0.23 um met1, 1.4 mA; 16 mcon, 5.8 mA
+# bit 1 and 2 busiest column 0.83 mA RMS: 4 via1, 1.16 mA; 0.23 um met1, 1.4 mA; 33 mcon, 11.9 mA
+# bit feed from the bus 3.3 mA RMS at most: 6.9 um met4 or more, 100 mA
 for {set bit 0} {$bit < 3} {incr bit} {
     set n [lindex $fingers $bit]
     set wf [lindex $finger_w $bit]
+    set strap [lindex $straps $bit]
     set len [lindex $lengths $bit]
     set y [lindex $rows $bit]
     set half [expr {$n * 0.24}]
@@ -192,9 +229,9 @@ for {set bit 0} {$bit < 3} {incr bit} {
         for {set i 0} {$i <= $n} {incr i} {
             set xcol [expr {$xc + ($i - $n / 2) * 0.48}]
             if {($i % 2 == 0) == ($s < 0)} {
-                via1 $xcol [expr {$y + 0.7}]
+                bar $xcol [expr {$y + 0.55}] [expr {$y + 0.35 + $strap}]
             } else {
-                via1 $xcol [expr {$y - 0.7}]
+                bar $xcol [expr {$y - 0.35 - $strap}] [expr {$y - 0.55}]
             }
         }
 
@@ -229,15 +266,20 @@ for {set bit 0} {$bit < 3} {incr bit} {
             rect m4 [expr {-$bus}] [expr {$y - $h / 2.0 + 0.4}] [expr {2.0 - $edge}] [expr {$y + $h / 2.0 - 0.4}]
         }
 
-        # Drop the plate strap into the plate wire
-        set off [expr {$s > 0 ? -0.7 : 0.7}]
-        pad via2 $xc [expr {$y + $off}] [expr {2 * $half}] 0.28
+        # Drop the plate strap into the plate wire through a via2 array
+        set wide [expr {$xs + $half + 0.13}]
+        if {$s < 0} {
+            rect m3 [expr {-$wide - 0.1}] [expr {$y - 1.0}] -0.6 [expr {$y + 0.5 + $strap}]
+            rect via2 [expr {-$wide + 0.05}] [expr {$y + 0.55}] -0.75 [expr {$y + 0.35 + $strap}]
+        } else {
+            rect m3 0.6 [expr {$y - 0.5 - $strap}] [expr {$wide + 0.1}] [expr {$y + 1.0}]
+            rect via2 0.75 [expr {$y - 0.35 - $strap}] [expr {$wide - 0.05}] [expr {$y - 0.55}]
+        }
     }
 
     # Strap a above and b below, and the gates at both finger ends
-    set wide [expr {$xs + $half + 0.13}]
-    rect m2 [expr {-$wide}] [expr {$y + 0.45}] $wide [expr {$y + 0.95}]
-    rect m2 [expr {-$wide}] [expr {$y - 0.95}] $wide [expr {$y - 0.45}]
+    rect m2 [expr {-$wide}] [expr {$y + 0.45}] $wide [expr {$y + 0.45 + $strap}]
+    rect m2 [expr {-$wide}] [expr {$y - 0.45 - $strap}] $wide [expr {$y - 0.45}]
     rect m1 [expr {-$xp - 0.145}] [expr {$y + 1.16 + $d}] [expr {$xp + 0.145}] [expr {$y + 1.39 + $d}]
     rect m1 [expr {-$wide}] [expr {$y - 1.39 - $d}] $wide [expr {$y - 1.16 - $d}]
     rect m1 -0.1 [expr {$y - 1.39 - $d}] 0.1 [expr {$y + 1.39 + $d}]
@@ -261,6 +303,7 @@ for {set bit 0} {$bit < 3} {incr bit} {
 }
 
 # Place the fixed MIM as two halves with top plates on opposite tank nodes
+# fixed half 3.5 mA RMS: 3.4 um met4 feeds, 50.7 mA; 21 via3 at the bottom plate, 10.1 mA
 set fx [expr {($fixed_w + 1.86) / 2.0}]
 mim cfixa [expr {-$fx}] $upper $fixed_w $fixed_l 0
 mim cfixb [expr {-$fx}] $lower $fixed_w $fixed_l 1
@@ -285,6 +328,7 @@ set d0 [expr {([lindex $finger_w 0] - 2.0) / 2.0}]
 rect m4 -0.25 $over 0.25 [expr {$y0 + 1.65 + $d0}]
 
 # Draw the tank buses on metal4
+# bus 12.7 mA RMS with every bit on: 1.7 um met4, 25.3 mA
 set ybot [expr {[lindex $rows 2] - ([lindex $sides 2] + 0.4) / 2.0 + 0.4}]
 set ytop [expr {$y0 + ([lindex $sides 0] + 0.4) / 2.0 - 0.4}]
 rect m4 [expr {-$bus}] $ybot [expr {-$edge - 0.3}] $ytop

@@ -16,6 +16,12 @@ proc cut {layer x y w h} {
         [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]]
 }
 
+# Length of a contact box that Magic fills with exactly n cuts
+proc span {layer n} {
+    lassign [dict get {mcon {0.17 0.19 0.0} via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04}} $layer] size space border
+    return [expr {$n * ($size + $space) - $space + 2 * $border}]
+}
+
 proc device {name type w l nf x y} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf topc 1 botc 0 guard 1
@@ -40,17 +46,17 @@ set pitch 0.79
 set strip0 0.57
 set fingers [llength $row]
 set ring_right [expr {$strip0 + $pitch * $fingers + 0.655}]
-set array_top 41.4
 
 # Met2 tracks across the row (centre y) and met3 lines of the channel (centre x)
-set track_y {VSS 1.4 db 4.4 d3 6.4 d2 8.4 d1 10.4 d0 12.4 VSS_top 39.0}
+# The upper VSS track is a sheet over the rest of the row, under a VSS plate on met3.
+set track_y {VSS 1.4 db 4.4 d3 6.4 d2 8.4 d1 10.4 d0 12.4 VSS_top 26.75}
+set sheet_height 25.5
 set line_x {}
 set index 0
 foreach net {NBIAS db d3 d2 d1 d0 TAIL} {
     lappend line_x $net [expr {$ring_right + 1.5 + 2.0 * $index}]
     incr index
 }
-set west_vss -2.3
 set channel_y1 3.4
 
 proc strip_x {k} {
@@ -86,11 +92,13 @@ proc strip_nets {slots} {
 proc array_row {slots} {
     device row nfet 40 0.5 $::fingers 0 0
 
-    # Run the VSS tracks from the west VSS line across both ring sides
-    foreach net {VSS VSS_top} {
+    # Run the VSS tracks across both ring sides, up into the plate
+    # VSS 2.9 mA at full scale: 1 um and 25.5 um of met2, 128 and 3968 via2 cuts. Resistance, not current,
+    # sets these counts, because each 0.2 ohm shared by all units moves the LSB by about 1%.
+    foreach net {VSS VSS_top} height [list 1.0 $::sheet_height] rows [list 2 62] {
         set ty [dict get $::track_y $net]
-        rect m2 [expr {$::west_vss - 0.7}] [expr {$ty - 0.5}] [expr {$::ring_right + 0.2}] [expr {$ty + 0.5}]
-        cut via2 $::west_vss $ty 0.6 0.6
+        rect m2 -0.5 [expr {$ty - $height / 2.0}] [expr {$::ring_right + 0.2}] [expr {$ty + $height / 2.0}]
+        cut via2 [expr {$::ring_right / 2.0}] $ty [expr {$::ring_right - 1.0}] [span via2 $rows]
         foreach ring_x [list 0.0 [expr {$::ring_right - 0.085}]] {
             rect m1 [expr {$ring_x - 0.16}] [expr {$ty - 0.4}] [expr {$ring_x + 0.16}] [expr {$ty + 0.4}]
             cut mcon $ring_x $ty 0.17 0.6
@@ -99,21 +107,25 @@ proc array_row {slots} {
     }
 
     # Run a track for every bit out to its line in the channel
+    # Base 1.4 mA at most: 1 um of met2 (2.8 mA) and 4 via2 cuts (1.92 mA) a track
     set strips [strip_nets $slots]
     foreach net [lsort -unique $strips] {
         if {$net eq "VSS"} continue
         set ty [dict get $::track_y $net]
         set lx [dict get $::line_x $net]
         rect m2 0.3 [expr {$ty - 0.5}] [expr {$lx + 0.7}] [expr {$ty + 0.5}]
-        cut via2 $lx $ty 0.6 0.6
+        cut via2 $lx $ty [span via2 2] [span via2 2]
     }
 
-    # Drop every strip onto its track, sources onto both VSS tracks
+    # Drop every strip onto its track, sources onto the bottom track and the whole sheet
+    # A strip serves two fingers, 0.2 mA: 2 via1 cuts (0.58 mA) on a drain, 80 on a source
     for {set k 0} {$k < [llength $strips]} {incr k} {
         set net [lindex $strips $k]
-        set nets [expr {$net eq "VSS" ? {VSS VSS_top} : [list $net]}]
-        foreach track $nets {
-            cut via1 [strip_x $k] [dict get $::track_y $track] 0.26 0.7
+        if {$net eq "VSS"} {
+            cut via1 [strip_x $k] [dict get $::track_y VSS] 0.26 [span via1 2]
+            cut via1 [strip_x $k] [dict get $::track_y VSS_top] 0.26 [span via1 78]
+        } else {
+            cut via1 [strip_x $k] [dict get $::track_y $net] 0.26 [span via1 2]
         }
     }
 
@@ -154,8 +166,8 @@ proc array_row {slots} {
 
 array_row $row
 
-# West VSS line
-rect m3 [expr {$west_vss - 0.7}] 0.0 [expr {$west_vss + 0.7}] $array_top
+# VSS plate over the row, 27 um of met3 for 2.9 mA
+rect m3 -0.5 0.5 $ring_right 39.6
 
 # Switches and drivers, one band a bit
 # Bands start above the array's drain tracks, where the channel is free.
@@ -198,19 +210,34 @@ proc band {bit yb nf width wn1 wp1 wn2 wp2 input} {
     device sw$bit nfet $width 0.15 $nf $xs $ys
     set sp [expr {$nf == 1 ? 0.44 : 0.48}]
     set last_x [expr {$xs + 0.57 + $sp * $nf}]
-    # Spread the TAIL and bit tracks over the finger width
-    set tail_y [expr {$ys + 1.5 + 0.3 * ($width - 3)}]
-    set bit_y [expr {$ys + 3.05 + 0.7 * ($width - 3)}]
-    set ::channel_top [expr {max($::channel_top, $bit_y + 0.6)}]
+
+    # TAIL track over the lower half of the strips, bit track over the upper half
+    # A TAIL track that reaches the last strip starts above the gate stub, which must stay
+    # 0.28 um from wide met2.
+    set strip_y [expr {$ys + ($nf == 1 ? 0.475 : 0.785)}]
+    set middle [expr {$strip_y + $width / 2.0}]
+    set tail_y1 [expr {$nf % 2 ? $strip_y : $ys + 1.85}]
+    set tail_y2 [expr {$middle - 0.2}]
+    set bit_y1 [expr {$middle + 0.2}]
+    set bit_y2 [expr {$strip_y + $width}]
+    set tail_y [expr {($tail_y1 + $tail_y2) / 2.0}]
+    set bit_y [expr {($bit_y1 + $bit_y2) / 2.0}]
+    set ::channel_top [expr {max($::channel_top, $bit_y2)}]
     set tail_x [dict get $::line_x TAIL]
     set bit_x [dict get $::line_x $net]
-    rect m2 [expr {$tail_x - 0.7}] [expr {$tail_y - 0.3}] [expr {$last_x + 0.13}] [expr {$tail_y + 0.3}]
-    rect m2 [expr {$bit_x - 0.7}] [expr {$bit_y - 0.3}] [expr {$last_x + 0.13}] [expr {$bit_y + 0.3}]
-    cut via2 $tail_x $tail_y 0.6 0.5
-    cut via2 $bit_x $bit_y 0.6 0.5
+    set tail_end [expr {$xs + 0.57 + $sp * ($nf - $nf % 2) + 0.17}]
+    set bit_end [expr {$xs + 0.57 + $sp * ($nf - 1 + $nf % 2) + 0.17}]
+    rect m2 [expr {$tail_x - 0.7}] $tail_y1 $tail_end $tail_y2
+    rect m2 [expr {$bit_x - 0.7}] $bit_y1 $bit_end $bit_y2
+    cut via2 $tail_x $tail_y [span via2 2] [expr {$tail_y2 - $tail_y1 - 0.2}]
+    cut via2 $bit_x $bit_y [span via2 2] [expr {$bit_y2 - $bit_y1 - 0.2}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$xs + 0.57 + $sp * $k}]
-        cut via1 $sx [expr {$k % 2 == 0 ? $tail_y : $bit_y}] 0.26 0.4
+        if {$k % 2 == 0} {
+            cut via1 $sx $tail_y 0.26 [expr {$tail_y2 - $tail_y1 - 0.2}]
+        } else {
+            cut via1 $sx $bit_y 0.26 [expr {$bit_y2 - $bit_y1 - 0.2}]
+        }
     }
 
     # Two inverters, the second one nearer the switch
@@ -249,6 +276,7 @@ proc band {bit yb nf width wn1 wp1 wn2 wp2 input} {
     port make
 
     # Rails: VSS to the switch ring and the nfet rings, VDD to the pfet rings
+    # They carry only the drivers' switching current.
     rect m2 [expr {$xs}] $yb [expr {$::east_vss + 0.7}] [expr {$yb + 0.6}]
     rect m2 [expr {$xd - 0.5}] [expr {$yb + 0.9}] [expr {$::east_vdd + 0.7}] [expr {$yb + 1.5}]
     cut via2 $::east_vss [expr {$yb + 0.3}] 0.6 0.4
@@ -262,6 +290,12 @@ proc band {bit yb nf width wn1 wp1 wn2 wp2 input} {
 }
 
 # EN drives the base switch, whose 42 um gate has the larger second inverter
+# Current of a band, its busiest strip, via1 cuts on that strip, via2 cuts at each line, met2 of the tracks:
+#   base 1.4 mA, 0.93 mA: 20 cuts (5.8 mA), 32 cuts (15.4 mA), 6.8 um (19 mA)
+#   B3 0.8 mA, 0.8 mA: 17 cuts (4.9 mA), 22 cuts (10.6 mA), 4.7 um (13 mA)
+#   B2 0.4 mA: 17 cuts (4.9 mA), 28 cuts (13.4 mA), 5.8 um (16 mA)
+#   B1 0.2 mA: 8 cuts (2.3 mA), 12 cuts (5.8 mA), 2.8 um (7.8 mA)
+#   B0 0.1 mA: 3 cuts (0.87 mA), 6 cuts (2.9 mA), 1.3 um (3.6 mA)
 band b 14.0 3 14 0.65 1.3 1 2 EN
 band 3 33.0 2 12 0.65 1.3 0.65 1.3 B3
 band 2 50.0 1 12 0.65 1.3 0.65 1.3 B2
@@ -269,15 +303,15 @@ band 1 67.0 1 6 0.65 1.3 0.65 1.3 B1
 band 0 78.0 1 3 0.65 1.3 0.65 1.3 B0
 set band_top 78.0
 
-# Channel lines
+# Channel lines, 1.2 um of met3 (8.2 mA), TAIL 2.9 mA at full scale
 foreach {net lx} $line_x {
     rect m3 [expr {$lx - 0.6}] $channel_y1 [expr {$lx + 0.6}] [expr {$channel_top + 0.5}]
 }
 
-# East supply lines, and the VSS strap across the foot of the array back to the west line
+# East supply lines, and the VSS strap across the foot of the array back to the plate
 rect m3 [expr {$east_vdd - 0.6}] 14.0 [expr {$east_vdd + 0.6}] [expr {$band_top + 1.6}]
 rect m3 [expr {$east_vss - 0.6}] 1.0 [expr {$east_vss + 0.6}] [expr {$band_top + 1.6}]
-rect m3 [expr {$west_vss - 0.7}] 1.0 [expr {$east_vss + 0.6}] 2.6
+rect m3 -0.5 0.5 [expr {$east_vss + 0.6}] 2.6
 
 # Contacts, each with its metal grown round it first
 set margins {mcon {m1 0.06} via1 {m1 0.04 m2 0.04} via2 {m2 0.05 m3 0.03}}
@@ -296,7 +330,7 @@ foreach c $cuts {
 foreach {name x y} [list \
         TAIL [dict get $line_x TAIL] 20.0 \
         NBIAS [dict get $line_x NBIAS] 20.0 \
-        VSS $west_vss 20.0 \
+        VSS [expr {$ring_right / 2.0}] 20.0 \
         VDD $east_vdd 50.0] {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c m3

@@ -19,6 +19,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Length of a contact box that Magic fills with exactly n cuts
+proc span {layer n} {
+    lassign [dict get {via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04}} $layer] size space border
+    return [expr {$n * ($size + $space) - $space + 2 * $border}]
+}
+
 # Paint a centred rectangle
 proc patch {layer x y width height} {
     rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
@@ -141,18 +147,28 @@ proc pair_row {name device w l nf pitch single extra pad_offset ybottom nets} {
         }
 
         # Strap the gate contacts and tie them to the gate net
+        # A unit's gate takes up to 0.9 mA RMS of the tank, and either strap may carry it all.
         set y_gate [expr {$w / 2.0 + $pad_offset + 0.32}]
+        set cuts [expr {$fingers > 1 ? 4 : 1}]
         foreach side {1 -1} {
             set yg [expr {$yc + $side * $y_gate}]
             patch metal1 $xc $yg [expr {$unit_width - 0.2}] 0.64
-            patch via1 $xc $yg 0.26 0.26
-            via23 $xc $yg 0.28 0.28
+            patch via1 $xc $yg [span via1 $cuts] 0.26
+            patch metal2 $xc $yg [expr {[span via1 $cuts] + 0.1}] 0.38
+            via23 $xc $yg [span via2 [expr {$cuts > 1 ? 2 : 1}]] 0.28
         }
         patch metal3 $xc $yc 0.4 [expr {2 * $y_gate + 0.34}]
         via23 $xc [dict get $strap_y $gate] 0.28 [expr {$height_strap - 0.2}]
     }
     return [list $left $right [expr {$yc - $y_gate - 0.32}] [expr {$yc + $y_gate + 0.32}] $strap_y $height_strap]
 }
+
+# Tank currents of each row, RMS, from a transient at 1.40 V differential peak and 2.43 GHz:
+# the LOP strap feeds 1.6 mA to the drains and 0.75 mA to the gates in the NMOS row, 2.0 and
+# 1.7 mA in the PMOS row. The LEF rates vias for DC only, and that figure is used for RMS too.
+#   NMOS: 7 via1 cuts a drain strip (2.0 mA), 5 via2 cuts a gate line (2.4 mA)
+#   PMOS: 11 via1 cuts a drain strip (3.2 mA), 9 via2 cuts a gate line (4.3 mA)
+#   TAIL and VDD straps carry the tail current, 2.9 mA at most: 2.4 and 3.7 um of met2 (6.7 and 10.4 mA)
 
 # NMOS cross pair
 set nmos_nets [dict create top LOP common TAIL bottom LON \
@@ -179,6 +195,9 @@ tap_ring nsd nsc [expr {$ring_left - 0.6}] $well_low [expr {$ring_right + 0.6}] 
 rect nwell [expr {$ring_left - 0.8}] [expr {$well_low - 0.2}] [expr {$ring_right + 0.8}] [expr {$well_high + 0.2}]
 
 # Tank trunks: LOP on the left, LON on the right, equal in length and width
+# A trunk takes the coil's whole 16 mA RMS: 3 um of met3 (44.7 mA). The straps off it take the
+# rows' 1.9 and 3.0 mA RMS: 2.4 and 3.7 um of met2 (14.6 and 22.8 mA), 30 and 54 via2 cuts
+# (14.4 and 25.9 mA).
 set lop_x [expr {$ring_left - 0.6 - 0.6 - $trunk / 2.0}]
 set lon_x [expr {-$lop_x}]
 set trunk_low [expr {[dict get $n_straps LON] - $n_strap_height / 2.0}]
@@ -193,6 +212,7 @@ foreach {net x} [list LOP $lop_x LON $lon_x] {
 }
 
 # TAIL leaves downwards, VDD upwards, both on the centre line
+# 2.9 mA at most: 1.2 um of met3 (8.2 mA), 10 and 18 via2 cuts (4.8 and 8.6 mA)
 set tail_low [expr {$n_low - 3.0}]
 rect metal3 -0.6 $tail_low 0.6 [dict get $n_straps TAIL]
 via23 0 [dict get $n_straps TAIL] 0.8 [expr {$n_strap_height - 0.2}]

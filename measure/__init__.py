@@ -5,7 +5,7 @@ from .log import logged_value
 from .lo import differential_swing, lo_frequency, overlap_share, switch_duty
 from .noise import dsb_noise_factor, dsb_noise_figure_db
 from .s11 import probe_phasor, reflection, s11_two_windows
-from .sampling import crossing_time, crossings, uniform_window, window_mean
+from .sampling import crossing_time, crossings, settling_time, uniform_window, window_mean
 from .tone import fit_tone, gain_db
 from .wrdata import read_wrdata
 
@@ -27,6 +27,7 @@ __all__ = [
     "read_wrdata",
     "reflection",
     "s11_two_windows",
+    "settling_time",
     "supply_current_ma",
     "switch_duty",
     "uniform_window",

@@ -66,3 +66,24 @@ def window_mean(t, y, t_start, t_stop):
     x = np.concatenate(([t_start], t[inside], [t_stop]))
     values = np.concatenate(([np.interp(t_start, t, y)], y[inside], [np.interp(t_stop, t, y)]))
     return np.trapezoid(values, x) / (t_stop - t_start)
+
+
+def settling_time(t, y, t_start, final, tolerance):
+    t, y = check_signal(t, y)
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, not {tolerance:g}")
+    if not t[0] <= t_start < t[-1]:
+        raise ValueError(f"start {t_start:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+
+    # find the last sample outside the band after the start
+    error = np.abs(y - final)
+    outside = np.flatnonzero((error > tolerance) & (t >= t_start))
+    if len(outside) == 0:
+        return t_start
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise ValueError(f"the signal is still {error[-1]:g} from {final:g} at the end of the record")
+
+    # interpolate where it enters the band for good
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return t[last] + fraction * (t[last + 1] - t[last])

@@ -33,6 +33,7 @@ module front_end_tb;
     // Calibration loop: VCO, detector and comparator models around the real search
     logic       clk = 1'b0;
     logic       en = 1'b0;
+    logic       pd = 1'b0;
     logic       cmp;
     logic       done;
     logic [3:0] tail;
@@ -62,6 +63,7 @@ module front_end_tb;
     amp_cal search (
         .clk  (clk),
         .en   (en),
+        .pd   (pd),
         .cmp  (cmp),
         .tail (tail),
         .done (done)

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module amp_cal_cosim (
-    input  logic [2:0] inputs,
+    input  logic [3:0] inputs,
     output logic [4:0] outputs
 );
 
@@ -13,7 +13,8 @@ module amp_cal_cosim (
     amp_cal search (
         .clk  (inputs[0]),
         .en   (inputs[1]),
-        .cmp  (inputs[2]),
+        .pd   (inputs[2]),
+        .cmp  (inputs[3]),
         .tail (tail),
         .done (done)
     );

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import crossing_time, crossings, uniform_window, window_mean
+from measure import crossing_time, crossings, settling_time, uniform_window, window_mean
 
 
 def test_crossings_interpolate():
@@ -58,3 +58,32 @@ def test_window_mean_rejects_bad_window():
         window_mean(t[::-1], y, 2e-7, 5e-7)
     with pytest.raises(ValueError, match="nan"):
         window_mean(t, np.full_like(t, np.nan), 2e-7, 5e-7)
+
+
+def test_settling_time_of_an_exponential():
+    t = np.linspace(0.0, 20.0, 20001)
+    rising = 1.0 - np.exp(-t)
+    falling = 1.0 + np.exp(-t / 2.0)
+
+    assert settling_time(t, rising, 0.0, 1.0, 0.01) == pytest.approx(np.log(100.0), abs=1e-3)
+    assert settling_time(t, falling, 0.0, 1.0, 0.01) == pytest.approx(2.0 * np.log(100.0), abs=1e-3)
+
+
+def test_settling_time_takes_the_last_excursion():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    y = np.array([0.0, 1.0, 1.0, 1.5, 1.0, 1.0, 1.0])
+
+    assert settling_time(t, y, 0.0, 1.0, 0.1) == pytest.approx(3.8)
+    assert settling_time(t, y, 4.0, 1.0, 0.1) == pytest.approx(4.0)
+
+
+def test_settling_time_rejects_bad_records():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="still"):
+        settling_time(t, t, 0.0, 0.5, 0.01)
+    with pytest.raises(ValueError, match="tolerance"):
+        settling_time(t, t, 0.0, 1.0, 0.0)
+    with pytest.raises(ValueError, match="outside the record"):
+        settling_time(t, t, 2.0, 1.0, 0.1)
+    with pytest.raises(ValueError, match="nan"):
+        settling_time(t, np.full(11, np.nan), 0.0, 1.0, 0.1)

@@ -14,7 +14,7 @@ The input network and the mixer follow the analysis in "Low Energy RF Transceive
         │ LOP/LON ──MIM──> peak_detector followers (biased at VB from VREF)
      tail_dac <── TAIL[3:0] <── amp_cal (SAR logic) <── CMP;  CLK, EN in;  DONE out
  peak_detector (DET, REF) ──> comparator (preamplifier, StrongARM, SR latch, armed EN to DONE) ──> CMP
- bias: IBIAS mirrors, VCM = 0.3 V, VG
+ bias: IBIAS mirrors, VCM = 0.3 V, VG, VBK for the off bank and trim plates; PD off, ENI = EN and not PD
 ```
 
 The VCO core, tail DAC, frequency bank and mixer quad are drawn in Magic (layout/). The coils stay lumped models outside the drawn core.
@@ -80,6 +80,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | bb_tail_width (flex_tank.toml) | the bb_amp tail device entered at a tenth of its width, which moves the model's gain | bb_gain, the amplifier's gain floor on the bb bench that the model also reads |
 | amp_cal_keeps_bit (flex_tank.toml) | amp_cal keeps the bit under test when CMP is high | logic_bench |
 | amp_cal_one_flop_sync (flex_tank.toml) | amp_cal's EN synchroniser is one flop, so DONE rises one clock period early | logic_bench, which checks that DONE rises on the seventh rising CLK edge with EN high |
+| amp_cal_no_wake_count (flex_tank.toml) | amp_cal starts its search without waiting for the wake-up count after PD falls | logic_bench, which checks the clock edge of DONE after PD falls with EN high |
 
 ## Pins
 
@@ -91,7 +92,8 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | IBIAS | bias in | 10 uA into a diode NMOS |
 | VREF | bias in | 1.2 V reference within 3%, behind 1 kohm, which the detector divider loads with 30 uA |
 | CLK | digital in | 20 MHz clock |
-| EN | digital in | starts the VCO, detector, amplifier and calibration |
+| EN | digital in | starts the VCO, detector, amplifier and calibration while PD is low |
+| PD | digital in | power-down: high turns every bias off, resets amp_cal and stops its clock |
 | BANK[2:0] | digital in | frequency bank and input trim code, code 0 is the highest frequency |
 | DONE | digital out | calibration finished, code held |
 | TAIL[3:0], CMP | test | tail code into the DAC drivers, comparator output to the logic |
@@ -102,7 +104,9 @@ DONE is valid only for the BANK code present during calibration. After any chang
 
 ## Operation
 
-The bias mirrors run from IBIAS whenever VDD is up. EN switches on the VCO tail units, the detector bleed and the amplifier. amp_cal synchronises EN in two flops, applies tail code 1000 and waits one clock period. The comparator is armed while EN is high and DONE is low. Its continuous preamplifier keeps the clock edges off the detector's hold capacitors, and while it is disarmed its core is held in reset. In each of the next four periods the comparator fires on the falling clock edge and the logic keeps or clears the bit under test on the following rising edge: CMP high means the swing is above the threshold, so the bit is cleared. Each decision comes 25 ns after the code change, and the detector settles within 0.3 mV of its final reading by then whichever way the swing moved, so the trip point does not depend on the direction of the last step. DONE rises 350 ns after an EN edge that comes just after a clock edge. EN low clears the code and DONE at once.
+The bias mirrors run from IBIAS whenever VDD is up and PD is low. EN switches on the VCO tail units, the detector bleed and the amplifier. amp_cal synchronises EN in two flops, applies tail code 1000 and waits one clock period. The comparator is armed while EN is high and DONE is low. Its continuous preamplifier keeps the clock edges off the detector's hold capacitors, and while it is disarmed its core is held in reset. In each of the next four periods the comparator fires on the falling clock edge and the logic keeps or clears the bit under test on the following rising edge: CMP high means the swing is above the threshold, so the bit is cleared. Each decision comes 25 ns after the code change, and the detector settles within 0.3 mV of its final reading by then whichever way the swing moved, so the trip point does not depend on the direction of the last step. DONE rises 350 ns after an EN edge that comes just after a clock edge. EN low clears the code and DONE at once.
+
+PD high powers the part down. It opens the IBIAS pin from its diode, turns off every mirror, VCM, VG and VBK, and takes the internal enable ENI (EN and not PD) low, which turns off the VCO tail, the amplifier, the detector with its VREF divider and the comparator. amp_cal is reset at once and its clock is stopped. The part then draws leakage only: at most 0.02 uA from VDD at the four corners, but 1.27 uA at 1.98 V and 85 C, and under 0.001 uA into IBIAS and VREF (sleep bench, 2026-12-21). After PD falls the bias takes at most about 610 ns to settle within 1%, and amp_cal counts 14 CLK periods (700 ns at 20 MHz) before it may start. You must power up with PD high and release PD with the 20 MHz clock running. EN may rise at any time after PD falls: DONE comes at most 400 ns after the later of EN and the end of the count, so at most 1100 ns after PD when EN is already high. Taking PD high clears the code and DONE like EN low, and you can leave EN high through a power-down.
 
 ## Use
 
@@ -124,6 +128,8 @@ Run the tests and the whole sign-off of every configuration in signoff/ over eve
 
 `make datasheet-curves` runs the model bench at the four corners after `make signoff` and writes the datasheet's curves and plots in doc/. It needs matplotlib.
 
+`make rc-compare` runs the tail DAC's and the mixer's rows at typical on the capacitance-only and on a resistance-and-capacitance extraction and prints them side by side (doc/resistance.rst).
+
 `make tail-sweep` forces each of the 16 tail codes at typical on the bank code that it finds, and records swing against code, and gain at four codes, in doc/tail_sweep.csv and doc/tail_sweep.png. Its plot needs matplotlib.
 
 ## Files
@@ -140,4 +146,5 @@ Run the tests and the whole sign-off of every configuration in signoff/ over eve
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations (the front end and each drawn cell), the locked limits and the list of open items |
 | crossings/ | configurations that add the corner crossings, for make crossings |
+| rc/ | resistance-and-capacitance copies of the tail_dac and mixer_quad configurations, for make rc-compare |
 | doc/ | datasheet, design review, design failures, corner crossings, tail sweep, model curves, pictures of the drawn cells |
