@@ -301,3 +301,57 @@ At fs_hot_low the bb_amp input pair keeps only 0.044 V over its Vdsat, under the
 
 VREF 1% low (1.188 V) and 1% high (1.212 V) at ss_cold move the trip point from 1.1713 V to 1.162 and 1.180 V (threshold bench on commit 530c4e1, with the detector of this revision). The rf bench at both edges holds code 2 at 1.139 V at both settings, with DONE at 349.2 ns and S11 unchanged (-11.48 and -8.06 dB on commit 04ad192, before the input match was recentred).
 
+
+Power-down and device voltages
+------------------------------
+
+The sleep and stress testbenches, which came with the PD pin, were run once at each of the eight crossings with ``signoff sim crossings/flex_tank.toml BENCH --corner CROSSING --samples 0`` on the tree of commit c3695c9 (2026-12-21), with the four core cells extracted. The sleep current is the mean VDD current over two clock periods with PD and EN high and CLK running, the wake-up time is the time from PD falling until every bias node stays within 1% of its final value, and the device voltage is the largest voltage between any two terminals of a 1.8 V transistor on the tank and RF nets over every bank code at tail codes 8 and 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 20
+
+   * - Crossing
+     - Sleep current (uA)
+     - Wake-up (ns)
+     - Device voltage (V)
+   * - ff_hot_low
+     - 0.63
+     - 527
+     - 1.678
+   * - ff_hot_high
+     - 1.27
+     - 513
+     - 2.047
+   * - ss_cold_rc_low
+     - 0.0006
+     - 394
+     - 1.691
+   * - ff_cold_rc_high
+     - 0.009
+     - 504
+     - 2.040
+   * - sf_cold_low
+     - 0.0006
+     - 532
+     - 1.688
+   * - fs_cold_low
+     - 0.002
+     - 592
+     - 1.682
+   * - sf_hot_low
+     - 0.032
+     - 508
+     - 1.679
+   * - fs_hot_low
+     - 0.34
+     - 609
+     - 1.692
+
+The IBIAS and VREF currents asleep stay under 0.0004 uA everywhere. The wake-up time stays inside the 700 ns that amp_cal counts, with 91 ns to spare at fs_hot_low.
+
+At ff_hot_high the part draws 1.27 uA asleep, over the 1 uA asked, and stands in signoff/pending. It is the subthreshold leakage of fast devices at 85 C and 1.98 V, measured block by block on the same deck: the tail DAC 0.36 uA, the comparator 0.23 uA, the bank and trim drivers 0.20 uA each, and the bias and detector 0.15 uA each.
+
+The device voltage is missed at both crossings at 1.98 V, as at ff_cold, for the reasons under R4.3 in doc/design_review.rst. At 1.62 V every transistor stays under 1.70 V.
+
+The rf testbench at sf_cold_low and fs_cold_low, the two worst cases for S11 before, reads S11 of -12.56 and -13.62 dB at 2.48 GHz (-10.02 and -10.95 dB on commit 10bb3b9), with gain 23.99 and 24.02 dB and the swing held at 1.114 and 1.149 V (same tree).

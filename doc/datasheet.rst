@@ -165,44 +165,44 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - Source
      - Run
    * - Conversion gain, 50 ohm source to BBP - BBN, 10 MHz IF (dB)
-     - 22.34
-     - 22.93
-     - 24.26
+     - 22.27
+     - 22.90
+     - 24.23
      - at least 18
      - extracted
      - A
    * - S11 at 2.40 and 2.48 GHz (dB)
-     - -18.75
-     - -14.41
-     - -11.70
+     - -17.81
+     - -13.26
+     - -11.11
      - at most -8 (project row -9)
      - extracted
      - A
    * - LO after calibration (GHz)
-     - 2.419
-     - 2.459
-     - 2.467
+     - 2.411
+     - 2.453
+     - 2.458
      - 2.40 to 2.48
      - extracted
      - A
    * - DSB noise figure at 1 MHz IF, estimate (dB)
-     - 7.77
-     - 8.46
-     - 9.37
+     - 7.85
+     - 8.56
+     - 9.44
      - at most 10
      - extracted
      - A
    * - Calibrated LO swing, differential peak (V)
-     - 1.139
-     - 1.197
-     - 1.197
+     - 1.135
+     - 1.194
+     - 1.202
      - 1.056 to 1.344
      - extracted
      - A
    * - Swing error at mid code before calibration (%)
-     - 6.1
-     - 10.4
-     - 10.9
+     - 5.8
+     - 10.2
+     - 10.7
      - reported
      - extracted
      - A
@@ -213,52 +213,94 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - at most 400
      - extracted
      - A
+   * - PD falling to DONE with EN already high (ns)
+     - 
+     - 
+     - 1003
+     - at most 1100 at ss_cold
+     - extracted
+     - A
    * - Supply current after calibration (mA)
-     - 3.07
-     - 3.56
-     - 3.56
+     - 3.10
+     - 3.58
+     - 3.69
      - at most 4 at tt
      - extracted
      - A
-   * - Supply current with EN low (uA)
-     - 250
-     - 267
-     - 268
-     -
+   * - Supply current with EN low and PD low (uA)
+     - 273
+     - 291
+     - 297
+     - 
+     - extracted
+     - A
+   * - Supply current with PD high, EN high, CLK running (uA)
+     - 0.0006
+     - 0.009
+     - 0.019
+     - at most 1
+     - extracted
+     - A
+   * - IBIAS and VREF currents with PD high (uA)
+     - 
+     - 
+     - 0.0001
+     - at most 1 each
+     - extracted
+     - A
+   * - Bias settling to 1% after PD falls (ns)
+     - 358
+     - 443
+     - 546
+     - at most 700
+     - extracted
+     - A
+   * - Largest voltage across a 1.8 V transistor on the tank and RF nets (V)
+     - 1.672
+     - 1.855
+     - 2.057
+     - at most 1.98, missed at ff_cold
      - extracted
      - A
    * - Gain change at -25 dBm input (dB)
-     -
-     - -0.11
-     -
+     - 
+     - -0.12
+     - 
      - within 1 at tt
      - extracted
      - A
    * - LO at the RF port, differential peak (uV)
-     - 23.0
-     - 25.4
-     - 26.5
-     -
+     - 22.5
+     - 23.7
+     - 25.0
+     - 
      - extracted
      - A
    * - LO power at the RF port into 50 ohm (dBm)
-     - -82.8
-     - -81.9
-     - -81.5
-     -
+     - -82.9
+     - -82.5
+     - -82.0
+     - 
      - extracted
      - A
    * - DC offset at BBP - BBN, without mismatch (mV)
-     - -0.071
-     - -0.041
-     - 0.018
-     -
+     - -0.066
+     - -0.029
+     - 0.015
+     - 
      - extracted
      - A
+   * - bb_amp output common mode (V)
+     - 0.389
+     - 0.449
+     - 0.508
+     - 
+     - schematic
+     - A
    * - Start-up to 90% swing on the base current (ns)
-     - 3.7
-     - 5.2
-     - 7.9
+     - 3.9
+     - 5.5
+     - 8.3
      - at most 100
      - extracted
      - A
@@ -270,16 +312,16 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - schematic
      - A
    * - Detection threshold, mean and 3 sigma of 30 mismatch samples (V)
-     - 1.178
+     - 1.177
      - 1.213
-     - 1.248
+     - 1.250
      - 1.133 to 1.267 at tt
      - schematic
      - A
    * - Calibrated swing over 30 mismatch samples at tt, mean as typical (V)
-     - 1.162
-     - 1.196
-     - 1.232
+     - 1.159
+     - 1.197
+     - 1.229
      - 1.056 to 1.344
      - model
      - A
@@ -314,7 +356,7 @@ The DC offset is that of the nominal circuit. The bb_amp pair's mismatch was not
    * - Run
      - What was run
    * - A
-     - The whole of `signoff run signoff/flex_tank.toml` in CI on commit 10bb3b9 (2026-12-21), with the four core cells extracted. The LO at the RF port, the DC offset and the current with EN low are printed by the rf bench of that run. The model rows at tt come from the model bench of the same run.
+     - The whole of `signoff run signoff/flex_tank.toml` in CI on commit c3695c9 (2026-12-21, .ci/run from a fresh clone), with the four core cells extracted. The LO at the RF port, the DC offset and the current with EN low are printed by the rf bench of that run, the output common mode by its bb bench, and the currents with PD high and the bias settling by its sleep bench. PD to DONE comes from its wake bench at ss_cold. The model rows at tt come from the model bench of the same run.
    * - B
      - `signoff sim signoff/flex_tank.toml model` at each corner on commit ed51e65 (2026-12-21), as `make datasheet-curves` runs it, before the detector and input match of commit 10bb3b9. Its minimum and maximum over the corners were not rerun on commit 10bb3b9.
 
@@ -323,11 +365,11 @@ The model
 
 The real-number model in model/flex_tank_model.sv reads like its equations. The input network is a parallel tank at the mixer input, of centre frequency, quality and gain fitted to an .ac run of input_match with coil_in and the mixer's switches held off, on each trim code. The mixer converts the network's open-circuit voltage with the gain sin(pi D)/(pi D) of a conduction duty D ("Low Energy RF Transceiver Design", equation 4.12), and its output pole is 2D over the source and switch resistance times the IF capacitance (equation 4.13). D follows from the gate's DC level against the switch threshold and the gate swing, which is the coupling ratio times half the LO swing. The amplifier is its gain and pole from the bb bench, an odd polynomial fitted to its large-signal transfer, and its input noise from .noise. The VCO swing law is the current-limited swing (4/pi) I R of the tank, compressed towards a limit that triode operation sets near the rails. The detector and comparator are two trip points from the threshold bench, one for a swing that rose and one for a swing that fell since the last rising clock edge, and the comparator fires on the falling clock edge while armed. The calibration runs the real rtl/amp_cal.sv against these models in Icarus.
 
-Every parameter comes from a block simulation that the model bench makes at the same corner: the LO on each bank code, the swing and tail current at codes 4 and 12, the threshold bench, the input network, the switch conductance, the gate coupling and the IF capacitance, and the amplifier's gain, pole, noise and transfer. None comes from the whole chain's transistor figures. At tt the model's conversion gain is 22.18 dB at the 2.40 GHz edge and 22.32 dB at the 2.48 GHz edge, against 22.93 dB at both edges from the extracted core, so it agrees within 0.75 dB (run A). The recentred input match of commit 10bb3b9 raised the transistors' gain by 0.5 dB and the model's network gain by less, so the agreement is looser than the 0.18 dB of the match before it. The other corners were compared on commit ed51e65 only, within 0.32 dB.
+Every parameter comes from a block simulation that the model bench makes at the same corner: the LO on each bank code, the swing and tail current at codes 4 and 12, the threshold bench, the input network, the switch conductance, the gate coupling and the IF capacitance, and the amplifier's gain, pole, noise and transfer. None comes from the whole chain's transistor figures. At tt the model's conversion gain is 22.21 dB at the 2.40 GHz edge and 22.35 dB at the 2.48 GHz edge, against 22.91 and 22.90 dB from the extracted core, so it agrees within 0.70 dB (run A). The recentred input match of commit 10bb3b9 raised the transistors' gain by 0.5 dB and the model's network gain by less, so the agreement is looser than the 0.18 dB of the match before it. The other corners were compared on commit ed51e65 only, within 0.32 dB.
 
-The model's noise figure is 2.4 dB lower than the schematic estimate at tt (6.1 against 8.5 dB, run A). The schematic estimate refers the signal to the tank voltage at the RF frequency with the mixer as a resistive load, while the model refers it to the network's open-circuit voltage, which is what the measured conversion gain follows. The specification's row is held by the schematic estimate, which is the larger of the two.
+The model's noise figure is 2.5 dB lower than the schematic estimate at tt (6.0 against 8.6 dB, run A). The schematic estimate refers the signal to the tank voltage at the RF frequency with the mixer as a resistive load, while the model refers it to the network's open-circuit voltage, which is what the measured conversion gain follows. The specification's row is held by the schematic estimate, which is the larger of the two.
 
-The model calibrates to tail code 4 at tt (1.198 V), as the transistor loop does (1.197 V on code 4). Over the 30 mismatch samples of run A the trip point spreads with a sigma of 11.5 mV of swing about 1.213 V, the model lands on code 3 in 2 samples, code 4 in 27 and code 5 in one, and the calibrated swing stays between 1.162 and 1.232 V (mean 1.196 V). Before calibration the swing at mid code is 10.5% above 1.2 V in the model.
+The model calibrates to tail code 4 at tt (1.195 V), as the transistor loop does (1.194 V on code 4). Over the 30 mismatch samples of run A the trip point spreads about 1.213 V, the model lands on code 3 in 2 samples, code 4 in 24 and code 5 in 4, and the calibrated swing stays between 1.159 and 1.229 V (mean 1.197 V). Before calibration the swing at mid code is 10.3% above 1.2 V in the model.
 
 Curves
 ------
@@ -366,12 +408,12 @@ Drawn core
      - mirror-symmetric halves of each bit about the tank axis
      - layout_freq_bank.png
    * - mixer_quad
-     - four switches as a cross-quad with equal gate and IF wiring
+     - four switches as a cross-quad with equal gate and IF wiring, coupling capacitors with their bottom plates on the tank
      - layout_mixer_quad.png
 
-Each cell is clean in the kit's KLayout DRC and in Magic's full rules, matches its schematic in LVS, and holds its own row on the extracted cell at every corner (make signoff on commit ee348a6).
+Each cell is clean in the kit's KLayout DRC and in Magic's full rules, matches its schematic in LVS, and holds its own row on the extracted cell at every corner (signoff run of each cell configuration on the tree of commit c3695c9, 2026-12-21). Every strap and via array is sized for its DC or RMS current to the electromigration figures of the PDK's technology LEF at 90 C, with the current and the capacity written beside it in layout/. The VCO tank carries about 16.5 mA RMS at 1.40 V differential peak. With the wiring's resistance extracted as well, the DAC's LSB moves by -1.4% and the worst mixer switch by +9.7 ohm at tt, 7.8 ohm of it in the switches' own diffusion contacts (doc/resistance.rst).
 
 Logic
 -----
 
-amp_cal (rtl/amp_cal.sv) is checked by a self-checking testbench around the model (rtl/amp_cal_tb.sv) that reports no errors and no unknown outputs after reset in 1,999 checks. Among them, DONE must rise on exactly the seventh rising CLK edge with EN high, so a synchroniser of one flop or of three fails. amp_cal goes through the PDK's stock OpenROAD flow on sky130hd (flow/run.py) with 9.38 ns of setup slack, 0.156 ns of hold slack and no routing violations at the slow and fast corners with a 5% derate (run A).
+amp_cal (rtl/amp_cal.sv) is checked by a self-checking testbench around the model (rtl/amp_cal_tb.sv) that reports no errors and no unknown outputs after reset in 5,671 checks (logic bench, 2026-12-21). Among them, DONE must rise on exactly the seventh rising CLK edge with EN high, so a synchroniser of one flop or of three fails, and on exactly the 21st rising edge after PD falls with EN high. PD high must reset every flip-flop from any state, and no flip-flop or output may change while PD is high with CLK running. The held code must be the same whether EN rose before or after the wake-up count, over 255 swing curves. amp_cal goes through the PDK's stock OpenROAD flow on sky130hd (flow/run.py) with 9.21 ns of setup slack, 0.154 ns of hold slack and no routing violations at the slow and fast corners with a 5% derate (run A). The clock gate is one latch and one AND cell, which the timing tool checks as a clock gate.

@@ -261,7 +261,7 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
      - With every bank bit off at ff_cold the bank's off plates peak at 2.60 to 2.79 V with their gates at 0 V, above the 1.95 V of nfet_01v8.
      - serious
      - The off plates of the bank and of the input trim now sit at VBK, about 0.9 V, from a low-Vt follower in the bias cell, so they swing about 0.8 V either way of mid-supply. Each off bit takes VBK through a low-Vt NMOS gated at full VDD, and the switch gates keep their full swing. The stress bench drives the whole front end through every bank code at tail codes 8 and 15 under a -25 dBm tone, and the project row device_voltage holds the largest voltage between any two terminals of every 1.8 V transistor on the tank and RF nets (those with a terminal on a tank or RF port of its cell, or on a plate that a MIM couples to one) at 1.98 V.
-     - device_voltage: 1.855 V at tt, 1.672 V at ss_hot, 1.758 V at ss_cold, 2.057 V at ff_cold, where the bank's off switches now see at most 1.63 V (stress bench, signoff sim at each corner, 2026-12-21). The row is missed at ff_cold and stands in signoff/pending: the VCO tank itself peaks 20 to 80 mV above VDD there, and the on switches' gates sit at VDD over plates that ripple below ground (doc/failures.rst).
+     - device_voltage: 1.855 V at tt, 1.672 V at ss_hot, 1.758 V at ss_cold, 2.057 V at ff_cold (CI run of commit c3695c9), where the bank's off switches now see at most 1.63 V (the bank's own stress deck on a driven tank). The row is missed at ff_cold and stands in signoff/pending: the VCO tank itself peaks 20 to 80 mV above VDD there, and the on switches' gates sit at VDD over plates that ripple below ground (doc/failures.rst).
    * - R4.4
      - The tail DAC's 1.4 mA base path runs through single via2 cuts and its base switch through single via1 cuts, above the kit's current per cut at 90 C. The tank current was not budgeted.
      - serious
@@ -276,7 +276,7 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
      - With EN low the part draws 248 to 270 uA.
      - serious
      - A PD pin. PD high opens the IBIAS pin from its diode and grounds the mirror gates, pulls every PMOS reference to VDD and NBIAS, VG and the VCM mirror off, opens the VBK divider, and takes the internal enable ENI (EN and not PD) low, which opens the detector's VREF divider, disarms the comparator and turns off the DAC, the bleed and the amplifier. amp_cal is reset and its clock gated. After PD falls the bias settles to 1% within the wake-up time, and amp_cal counts 14 clock periods (700 ns) before it starts.
-     - sleep bench with PD and EN high and CLK running, mean over two clock periods: VDD current 0.0005 to 0.019 uA, IBIAS and VREF currents below 0.0001 uA at every corner, and 1.27 uA from VDD at the ff 1.98 V 85 C crossing, over the 1 uA asked, which is the leakage of the logic and the DAC (signoff sim, 2026-12-21). Wake row: the bias settles within 1% in 333 ns at ff_cold to 546 ns at ss_hot, against 700 ns, and in at most 609 ns at the eight crossings (fs_hot_low).
+     - sleep bench with PD and EN high and CLK running, mean over two clock periods: VDD current 0.0006 to 0.019 uA, IBIAS and VREF currents below 0.0001 uA at every corner (CI run of commit c3695c9), and 1.27 uA from VDD at the ff 1.98 V 85 C crossing, over the 1 uA asked, which is the leakage of the logic and the DAC and stands in signoff/pending (doc/crossings.rst). Wake row: the bias settles within 1% in 358 ns at ff_cold to 546 ns at ss_hot, against 700 ns (same CI run), and in at most 609 ns at the eight crossings (fs_hot_low).
    * - R4.7
      - The noise bench converts the loaded tank to IF at -3.92 dB where the transistors convert at -0.42 dB, so it reads 8.70 dB at tt where a periodic analysis gives 6.25 dB.
      - serious
@@ -321,7 +321,7 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
      - amp_cal is reset only by EN low, and the datasheet does not say so.
      - minor
      - PD high resets amp_cal at once and gates its clock. The datasheet gives the PD and EN sequence, power-up with PD high among it.
-     - logic_bench and logic_reset with PD reset from any state, no flop or output change while PD is high with CLK running, the wake-up count, PD falling with EN high and PD pulses during a search: 0 errors and 0 unknown outputs (logic bench, 2026-12-21). The planted fault amp_cal_no_wake_count fails logic_bench.
+     - logic_bench and logic_reset with PD reset from any state, no flop or output change while PD is high with CLK running, the wake-up count, PD falling with EN high and PD pulses during a search: 0 errors and 0 unknown outputs (CI run of commit c3695c9). The planted fault amp_cal_no_wake_count fails logic_bench.
    * - R4.16
      - The logic bench had no lower bound on the DONE time, nf_stretch's miss was not in signoff/pending, and the datasheet omits the bb_amp output common mode.
      - minor
@@ -341,7 +341,7 @@ Three reviewers read the circuits, the waveforms, the drawn core, the noise esti
      - PD released with EN high would calibrate inside the wake-up.
      - serious
      - amp_cal counts 14 rising clock edges after PD falls, two of them in the PD synchroniser, before its EN synchroniser may pass EN. DONE comes within 400 ns of the later of EN and the end of the count, and at most 1100 ns after PD when EN is already high.
-     - wake bench at ss_cold, on its own in-band code: EN rising 751 ns after PD gives DONE in 302 ns and PD falling with EN high gives DONE 1003 ns after PD, both holding code 2 at 1.135 V on bank 2 at 2.458 GHz (wake bench, signoff sim at ss_cold, 2026-12-21). logic_bench checks both orders over 255 swing curves.
+     - wake bench at ss_cold, on its own in-band code: EN rising 751 ns after PD gives DONE in 302 ns and PD falling with EN high gives DONE 1003 ns after PD, both holding code 2 at 1.135 V on bank 2 at 2.458 GHz (wake bench, CI run of commit c3695c9). logic_bench checks both orders over 255 swing curves.
    * - P9
      - Sleep paths that PD would not cut (armed comparator, VREF divider, amp_cal's clock).
      - serious
@@ -359,3 +359,6 @@ CI time
 The review measured 348 CPU minutes for a fresh clone of commit ed51e65 on its machine, 2.2 times the figure of the same commit on another machine, and asked for half of it. On this machine, with other simulations running beside both, the fresh-clone CI of commit ed51e65 took 163 CPU minutes and that of commit 10bb3b9 took 98 CPU minutes, 0.60 of it (.ci/run's own count of user and system time). That misses the half that was asked for, and stands in signoff/pending.
 
 The RF testbenches now run the first calibration, which only sets the tail code for the bank search, on a 40 MHz clock, search the bank in four 20 ns segments and reuse the codes that the binary search has measured, and take S11 and the gain at the band edge from the same two probe windows. The threshold testbench steps at 20 ps, which moves its trip point by 0.5 mV at most. An rf run is 1030 ns where it was 1540 ns. Three further attempts did not pay (doc/failures.rst): a first calibration at 80 MHz moved the search, coarser time steps saved no CPU time and moved the LO, and the default transient tolerance moved S11 by 0.34 dB.
+
+With the PD pin, the power-down testbenches and the wiring sized for its currents, a fresh clone of commit c3695c9 took 216.8 CPU minutes and one of commit 8802903 167.4, run side by side on this machine (3749 s and 2720 s wall, 16 jobs on 8 cores), 1.30 times where CI must stay at or under it. doc/failures.rst has the attempts, and the figure stands in signoff/pending.
+

@@ -178,3 +178,7 @@ Turning the mixer's coupling capacitors put the gate bus on a met3 island 0.8 um
 Mixer wire resistance
 ---------------------
 A resistance extraction at tt moved the worst switch from 67 to 84 ohm. Wider straps alone gave 80.2 and then 77.4 ohm, because the strips' own diffusion contacts dominate, not the straps that the layout comment had assumed. With metal1 over 90% of each strip, 2.75 um straps and 8 via1 cuts a strip, the move is 9.7 ohm, of which 7.8 ohm lies in the contacts. It misses the 5 ohm budget and stands in signoff/pending.
+
+CI time grew with the power-down and stress testbenches
+-------------------------------------------------------
+The first power-down testbench put the wake-up into cal_rest at every corner: PD high for 60 ns after the bank search, then EN 750 ns after PD fell. At tt it took about 11 CPU minutes against about 5, because the 10 ps step limit of the RF testbenches holds through the quiet wake-up as well. The two power-down sequences now share one testbench at ss_cold, where the bias wakes slowest, and cal_rest calibrates from rest as before. The stress testbench spends 40 ns on each bank code rather than 60 ns, 340 ns in all. Side by side from fresh clones on one machine, CI still took 216.8 CPU minutes against 167.4 for the commit before the PD pin. The sleep, stress and wake testbenches take about 25 of the 49 extra minutes, and the RF testbenches run about 10% longer on the drawn core's wider wiring and the larger bias cell. It stands in signoff/pending.

@@ -21,38 +21,44 @@ The VCO core, tail DAC, frequency bank and mixer quad are drawn in Magic (layout
 
 ## Results
 
-The figures come from CI's `signoff run signoff/flex_tank.toml` on commit 10bb3b9 (2026-12-21), with vco_core, tail_dac, freq_bank and mixer_quad simulated from their capacitance-only extraction and the other blocks from their schematics. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges, and each RF bench finds its own in-band bank code and calibrates before it measures. The noise figure is an estimate from .noise with the switches at their on-resistance, folded over the LO harmonics, and is taken with the core extracted although the specification asks for it on the schematic.
+The figures come from CI's `signoff run signoff/flex_tank.toml` on commit c3695c9 (2026-12-21, .ci/run from a fresh clone), with vco_core, tail_dac, freq_bank and mixer_quad simulated from their capacitance-only extraction and the other blocks from their schematics. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges, and each RF bench finds its own in-band bank code and calibrates before it measures. The noise figure is an estimate from .noise with the switches at their on-resistance, folded over the LO harmonics, and is taken with the core extracted although the specification asks for it on the schematic.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 10 MHz IF (dB) | at least 18 | 22.93 | 22.85 | 24.25 | 22.34 | extracted core | met |
-| S11 at 2.40 and 2.48 GHz (dB) | at most -8, project row -9 | -14.41 | -12.56 | -11.87 | -11.70 | extracted core | met |
-| LO after calibration (GHz) | 2.40 to 2.48 | 2.459 | 2.419 | 2.467 | 2.452 | extracted core | met |
-| DSB noise figure at 1 MHz IF, estimate (dB) | at most 10 | 8.46 | 9.37 | 7.77 | 7.77 | extracted core | met |
-| Calibrated swing (V differential peak) | 1.056 to 1.344 | 1.197 | 1.182 | 1.139 | 1.170 | extracted core | met |
-| Swing error at mid code before calibration (%) | reported | 10.4 | 6.1 | 10.8 | 10.9 | extracted core | stretch, no limit |
+| Conversion gain at 10 MHz IF (dB) | at least 18 | 22.90 | 22.83 | 24.18 | 22.27 | extracted core | met |
+| S11 at 2.40 and 2.48 GHz (dB) | at most -8, project row -9 | -13.26 | -11.37 | -11.11 | -11.64 | extracted core | met |
+| LO after calibration (GHz) | 2.40 to 2.48 | 2.453 | 2.411 | 2.458 | 2.441 | extracted core | met |
+| DSB noise figure at 1 MHz IF, estimate (dB) | at most 10 | 8.56 | 9.44 | 7.86 | 7.85 | extracted core | met |
+| Calibrated swing (V differential peak) | 1.056 to 1.344 | 1.194 | 1.179 | 1.135 | 1.202 | extracted core | met |
+| Swing error at mid code before calibration (%) | reported | 10.2 | 5.8 | 10.4 | 10.7 | extracted core | stretch, no limit |
 | Enable to DONE (ns) | at most 400 | 349.2 | 349.2 | 349.2 | 349.2 | extracted core | met |
-| Supply current after calibration (mA) | at most 4, tt | 3.56 | | | | extracted core | met |
-| DET - REF change between a decision and the end of its period (mV) | at most 1 | 0.24 | 0.09 | 0.05 | 0.25 | extracted core | met |
-| Comparator output to sampling edge, worst decision (ns) | at least 10 | 23.9 | 23.7 | 23.5 | 24.2 | extracted core | met |
-| Start-up to 90% swing on the base current, worse of in-band code and bank 7 (ns) | at most 100 | 5.2 | 7.9 | 6.8 | 3.7 | extracted core | met |
+| Supply current after calibration (mA) | at most 4, tt | 3.58 | | | | extracted core | met |
+| DET - REF change between a decision and the end of its period (mV) | at most 1 | 0.26 | 0.09 | 0.08 | 0.27 | extracted core | met |
+| Comparator output to sampling edge, worst decision (ns) | at least 10 | 23.9 | 23.8 | 23.5 | 24.1 | extracted core | met |
+| Start-up to 90% swing on the base current, worse of in-band code and bank 7 (ns) | at most 100 | 5.5 | 8.3 | 7.2 | 3.9 | extracted core | met |
 | Baseband bandwidth (MHz) | at least 20 | 405 | 345 | 368 | 485 | schematic | met |
-| Gain change at -25 dBm (dB) | within 1, tt | -0.11 | | | | extracted core | met |
-| Swing calibrated from rest, EN 1 ns before CLK (V) | 1.056 to 1.344 | 1.197 | 1.182 | 1.139 | 1.169 | extracted core | met |
+| Gain change at -25 dBm (dB) | within 1, tt | -0.12 | | | | extracted core | met |
+| Swing calibrated from rest, EN 1 ns before CLK (V) | 1.056 to 1.344 | 1.194 | 1.179 | 1.135 | 1.202 | extracted core | met |
 | Enable to DONE from rest (ns) | at most 400 | 301.2 | 301.2 | 301.2 | 301.2 | extracted core | met |
-| Detection threshold, mean and 3 sigma of 30 mismatch samples (V) | 1.133 to 1.267, tt | 1.178 to 1.248 | | | | schematic | met |
-| Trip points from above and below, largest difference over 30 samples (mV of swing) | at most 5, tt | 1.06 | | | | schematic | met |
+| Detection threshold, mean and 3 sigma of 30 mismatch samples (V) | 1.133 to 1.267, tt | 1.177 to 1.250 | | | | schematic | met |
+| Trip points from above and below, largest difference over 30 samples (mV of swing) | at most 5, tt | 0.84 | | | | schematic | met |
 | bb_amp cascode and pair margin over Vdsat (V) | at least 0.05 | 0.19, 0.25 | 0.18, 0.14 | 0.30, 0.32 | 0.19, 0.33 | schematic | met |
+| Largest voltage across a 1.8 V transistor on the tank and RF nets, every bank code at tail codes 8 and 15 (V) | at most 1.98 | 1.855 | 1.672 | 1.758 | 2.057 | extracted core | missed at ff_cold, in signoff/pending |
+| Supply current with PD high, EN high and CLK running (uA) | at most 1 | 0.009 | 0.019 | 0.0006 | 0.009 | extracted core | met |
+| IBIAS and VREF pin currents with PD high (uA) | at most 1 each | below 0.0001 | below 0.0001 | below 0.0001 | below 0.0001 | extracted core | met |
+| Bias settled within 1% after PD falls (ns) | at most 700, the wake-up count | 443 | 546 | 545 | 358 | extracted core | met |
+| PD falling with EN high to DONE, and EN 750 ns after PD to DONE (ns) | at most 1100 and 400, ss_cold | | | 1003, 302 | | extracted core | met |
+| Held code with PD falling and EN high, against EN after the wake-up | equal, ss_cold | | | 2 and 2 (1.135 V) | | extracted core | met |
 
 The rows of the model, the logic and its flow come from the same CI run:
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Model conversion gain at 10 MHz IF, 2.40 and 2.48 GHz edges, tt (dB) | within 1 dB of the extracted core | 22.18 and 22.32, against 22.93 and 22.93 | model |
-| Model IIP3, tt (dBm) | at least -12 (stretch) | -5.8 | model |
-| Calibrated swing through the model, 30 mismatch samples at tt (V) | 1.056 to 1.344 | 1.162 to 1.232, mean 1.196 | model, trip points from schematic |
+| Model conversion gain at 10 MHz IF, 2.40 and 2.48 GHz edges, tt (dB) | within 1 dB of the extracted core | 22.21 and 22.35, against 22.91 and 22.90 | model |
+| Model IIP3, tt (dBm) | at least -12 (stretch) | -5.9 | model |
+| Calibrated swing through the model, 30 mismatch samples at tt (V) | 1.056 to 1.344 | 1.159 to 1.229, mean 1.197 | model, trip points from schematic |
 | Logic testbench errors, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| amp_cal through OpenROAD on sky130hd, 20 MHz, slow and fast corners, 5% derate | slack at least 0, no violations | setup 9.38 ns, hold 0.156 ns, 0 violations | routed |
+| amp_cal through OpenROAD on sky130hd, 20 MHz, slow and fast corners, 5% derate | slack at least 0, no violations | setup 9.21 ns, hold 0.154 ns, 0 violations | routed |
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the calibration and BANK procedures, and the model's curves. The list of open items, signoff/pending, is printed by CI.
 
@@ -60,14 +66,14 @@ The corner crossings outside CI (ff at 1.62 V and at 1.98 V and 85 C, ss at -20 
 
 ## Drawn core
 
-Each drawn cell has its own configuration of kind analog at the four corners, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row of its own on the extracted cell. The figures come from `make signoff` on commit 74770ee (2026-12-20).
+Each drawn cell has its own configuration of kind analog at the four corners, with zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row of its own on the extracted cell. Every strap and via array carries its DC or RMS current within the kit's electromigration figures at 90 C, with the current and the capacity written beside it in layout/. The figures come from `signoff run signoff/CELL.toml` of each cell on the tree of commit c3695c9 (2026-12-21).
 
 | Cell | Matching | Extracted devices | Row | Worst over the corners |
 |---|---|---|---|---|
 | vco_core | cross pairs in common centroid with end dummies, 8 and 12 um fingers | 36 | start-up with coil_vco, at most 100 ns | 5.1 ns |
 | tail_dac | 29 unit fingers of 40 um in one common-centroid row with dummies | 60 | DNL, at most 0.5 LSB | 0.002 LSB |
-| freq_bank | mirror-symmetric halves of each bit about the tank axis | 48 | largest step between codes, at most 80 MHz | 71 MHz |
-| mixer_quad | four switches as a cross-quad, equal gate and IF wiring | 28 | switch on-resistance at the calibrated gate drive, at most 125 ohm | 90 ohm |
+| freq_bank | mirror-symmetric halves of each bit about the tank axis, off plates at VBK | 51 | largest step between codes, at most 80 MHz | 69.4 MHz |
+| mixer_quad | four switches as a cross-quad, equal gate and IF wiring, coupling capacitors' bottom plates on the tank | 28 | switch on-resistance at the calibrated gate drive, at most 125 ohm | 89.7 ohm |
 
 ## Planted faults
 
