@@ -70,7 +70,8 @@ def main():
     oxide = 0.0
     for cell, name, terminals in devices:
         volts = stress.largest_terminal_voltage(waves, terminals)
-        gate = max(stress.largest_terminal_voltage(waves, [terminals[1], other]) for other in terminals[::2] + terminals[3:])
+        drain, gate_node, source, body = terminals
+        gate = max(stress.largest_terminal_voltage(waves, [gate_node, other]) for other in (drain, source, body))
         oxide = max(oxide, gate)
         print(f"{name}: {volts:.3f} V, gate {gate:.3f} V", file=sys.stderr)
         if cell not in worst or volts > worst[cell][1]:

@@ -60,7 +60,7 @@ XOFVG VG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 p
 * The bank and trim plates that are switched off sit at VBK, which leaves room for the tank's 0.8 V
 * peak either way. Plates of a bit that turns off draw up to 2 pC from VBK within a few ns, so a
 * low-Vt follower drives it, sourcing far more than its 20 uA bias when the plates pull it down.
-XRBK1 VDD VBKG VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ 0.87 of VDD at VBKG less the follower's 0.65 V puts VBK near 0.93 V at tt
+XRBK1 VDD VBKG VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ 0.87 of VDD at VBKG less the follower's 0.65 V puts VBK near 0.90 V at tt
 XRBK2 VBKG BKS VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 230 kohm in all, 8 uA
 XSWBK BKS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in power-down
 XCBKG VBKG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF against the follower's gate kick
