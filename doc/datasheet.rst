@@ -90,7 +90,7 @@ Operating conditions
      - 20 MHz, 1 ns edges, running whenever PD falls
      -
    * - VREF
-     - 1.2 V within 3%, behind 1 kohm
+     - 1.2 V within 1%, behind 1 kohm
      - 1.188, 1.200 and 1.212 V at ss_cold
    * - coil_in, differential
      - 8.55 to 9.4 nH, Q 8 to 12 at 2.44 GHz
@@ -106,7 +106,7 @@ S11 holds at most -8 dB over the coil_in and pad ranges above. They come from th
 Calibration
 -----------
 
-The bias mirrors run from IBIAS whenever VDD is up and PD is low, so no bias line slews at enable. When EN rises, the VCO tail units, the detector bleed and the amplifier switch on, and amp_cal synchronises EN in two flip-flops. It then applies tail code 1000 and waits one clock period, so the tank and the detector settle. In each of the next four periods the comparator fires on the falling clock edge and amp_cal keeps or clears the bit under test on the following rising edge. CMP high means the swing is above the threshold, so the bit is cleared. After the fourth decision the code is held and DONE rises. The comparator is armed only from EN until DONE, so the held code cannot move while DONE is high.
+The bias mirrors run from IBIAS whenever VDD is up and PD is low, so no bias line slews at enable. When EN rises, the VCO tail units, the detector bleed and the amplifier switch on, and amp_cal synchronises EN in two flip-flops. It then applies tail code 1000 and waits one clock period, so the tank and the detector settle. In each of the next four periods the comparator fires on the falling clock edge and amp_cal keeps or clears the bit under test on the following rising edge. CMP high means the swing is above the threshold, so the bit is cleared. After the fourth decision the code is held and DONE rises. The comparator is armed only from EN until DONE, so the held code cannot move while DONE is high. The held code is valid for the supply and temperature at which DONE rose. Take EN low and then high again after either has moved.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ EN low clears the code and DONE at once, with no clock edge needed. DONE comes a
 
 Each decision comes 25 ns after the code change. By then the detector has settled within 0.3 mV of its final reading whichever way the swing moved, so the code does not depend on the direction of the last step. The hold capacitors are small (0.1 pF), and the divider that biases the follower gates is 40 kohm, so the common-mode step that each code change puts on the tank leaves the gates within about 3 ns. With the loop's own timing the trip point lies at 1.214 V at tt, 1.208 V at ss_hot, 1.171 V at ss_cold and 1.226 V at ff_cold, and the trip points reached from above and from below differ by 0.2 to 2.0 mV of swing (threshold bench, 2026-12-21). The held swing lies up to one tail step below the trip point.
 
-The trip point follows VREF. A 1% change of VREF moves it by 0.75% (1.162 and 1.180 V at ss_cold for VREF 1% low and high, threshold bench), and at both the part still holds code 2 at 1.139 V (rf bench, doc/crossings.rst). The lowest calibrated swing over the corners and a 3-sigma part is about 1.09 V, so you must hold VREF within 3% of 1.2 V to keep the swing inside its 12% window with margin.
+The trip point follows VREF. A 1% change of VREF moves it by 0.75% (1.162 and 1.180 V at ss_cold for VREF 1% low and high, threshold bench), and at both the nominal part still holds code 2 at 1.139 V (rf bench, doc/crossings.rst). With VREF exact, the lowest calibrated swing over the corners and a 3-sigma part is 1.065 V at ss_cold, 0.8% inside the window (swing budget in doc/design_review.rst). Such a part stays inside the window only with VREF within 1% of 1.2 V, and with VREF 3% low it falls below the window.
 
 Power-down
 ----------
@@ -347,7 +347,7 @@ Minimum and maximum are taken over the four corners and both band edges, and typ
      - model
      - A (tt), B
 
-The DC offset is that of the nominal circuit. The bb_amp pair's mismatch was not simulated, so a part's own offset is not known from these runs. The LO at the RF port is a least-squares fit at the measured LO over two IF periods after DONE, with the tone as a second frequency. On the tt run at the 2.40 GHz edge the same fit in the two S11 probe windows gives 23.2 uV against 25.5 uV.
+Gain is the differential baseband amplitude over the source's available voltage, half its open-circuit EMF. The DC offset is that of the nominal circuit. The bb_amp pair's mismatch was not simulated, so a part's own offset is not known from these runs. The LO at the RF port is a least-squares fit at the measured LO over two IF periods after DONE, with the tone as a second frequency. On the tt run at the 2.40 GHz edge the same fit in the two S11 probe windows gives 23.2 uV against 25.5 uV.
 
 .. list-table::
    :header-rows: 1

@@ -227,6 +227,9 @@ The calibrated swing lies up to one tail step below the detection threshold, and
    * - Lowest swing so reached, 1.065 V
      - -11.2%
      - sum of the three
+   * - VREF error, each 1% of 1.2 V
+     - 0.75% either way
+     - threshold bench at VREF 1% low and high, ss_cold (doc/crossings.rst); the 0.8% to spare covers VREF within 1% only
    * - Highest corner threshold plus mismatch, 1.269 V
      - +5.7%
      - threshold bench and threshold_3sigma row

@@ -21,7 +21,7 @@ The VCO core, tail DAC, frequency bank and mixer quad are drawn in Magic (layout
 
 ## Results
 
-The figures come from CI's `signoff run signoff/flex_tank.toml` on commit c3695c9 (2026-12-21, .ci/run from a fresh clone), with vco_core, tail_dac, freq_bank and mixer_quad simulated from their capacitance-only extraction and the other blocks from their schematics. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges, and each RF bench finds its own in-band bank code and calibrates before it measures. The noise figure is an estimate from .noise with the switches at their on-resistance, folded over the LO harmonics, and is taken with the core extracted although the specification asks for it on the schematic.
+The figures come from CI's `signoff run signoff/flex_tank.toml` on commit c3695c9 (2026-12-21, .ci/run from a fresh clone), with vco_core, tail_dac, freq_bank and mixer_quad simulated from their capacitance-only extraction and the other blocks from their schematics. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low). Each RF figure is the worse of the two band edges, and each RF bench finds its own in-band bank code and calibrates before it measures. The noise figure is an estimate from .noise with the switches at their on-resistance, folded over the LO harmonics, and is taken with the core extracted although the specification asks for it on the schematic. Gain, of the transistors and of the model alike, is the differential baseband amplitude over the source's available voltage, half its open-circuit EMF.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | RFP, RFN | RF in | differential, 50 ohm source, DC-isolated by C1 and C2 |
 | BBP, BBN | analog out | baseband, 0.5 pF per side next stage |
 | IBIAS | bias in | 10 uA into a diode NMOS |
-| VREF | bias in | 1.2 V reference within 3%, behind 1 kohm, which the detector divider loads with 30 uA |
+| VREF | bias in | 1.2 V reference within 1%, behind 1 kohm, which the detector divider loads with 30 uA |
 | CLK | digital in | 20 MHz clock |
 | EN | digital in | starts the VCO, detector, amplifier and calibration while PD is low |
 | PD | digital in | power-down: high turns every bias off, resets amp_cal and stops its clock |
@@ -106,7 +106,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 The analog top, cells/flex_tank.spice, also takes DONE from the logic, so that the comparator is armed only from EN until DONE.
 
-DONE is valid only for the BANK code present during calibration. After any change of BANK you must take EN low and high again, because the tank resistance, and with it the swing at the held code, changes with frequency. To find the bank code for a channel, enable the VCO, read its frequency on each code, take EN low, set the code and enable again.
+DONE is valid only for the BANK code present during calibration. After any change of BANK you must take EN low and high again, because the tank resistance, and with it the swing at the held code, changes with frequency. The held code is valid for the supply and temperature at which DONE rose. Take EN low and then high again after either has moved. To find the bank code for a channel, enable the VCO, read its frequency on each code, take EN low, set the code and enable again.
 
 ## Operation
 
