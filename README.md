@@ -106,7 +106,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 The analog top, cells/flex_tank.spice, also takes DONE from the logic, so that the comparator is armed only from EN until DONE.
 
-DONE is valid only for the BANK code present during calibration. After any change of BANK you must take EN low and high again, because the tank resistance, and with it the swing at the held code, changes with frequency. The held code is valid for the supply and temperature at which DONE rose. Take EN low and then high again after either has moved. To find the bank code for a channel, enable the VCO, read its frequency on each code, take EN low, set the code and enable again.
+DONE is valid only for the BANK code, the supply and the temperature present during calibration. After any change of BANK, or after the supply or temperature has moved, you must take EN low and high again, because the swing at the held code moves with the tank resistance, which changes with frequency, and with the supply and temperature. To find the bank code for a channel, enable the VCO, read its frequency on each code, take EN low, set the code and enable again.
 
 ## Operation
 
